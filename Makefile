@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/mahsar.toml
 export TMPDIR := /tmp
@@ -6,9 +7,9 @@ export TMPDIR := /tmp
 LOGIC := build/logic/sar_logic.spice
 GENERATED := cells/cdac.spice benches/sfdr_stimulus.inc benches/sequence_saves.inc
 
-.PHONY: all logic generated convert check test sampler-offset clean
+.PHONY: all logic generated layout layout-plot convert check test sampler-offset clean
 
-all: logic generated
+all: logic generated layout
 
 # LOGIC
 logic: $(LOGIC)
@@ -20,6 +21,33 @@ build/logic/sar_logic.json: rtl/sar_logic.sv scripts/synth_logic.tcl
 $(LOGIC): build/logic/sar_logic.json scripts/logic_to_spice.py
 	$(PYTHON) scripts/logic_to_spice.py build/logic/sar_logic.json $@
 
+# FRONT-END LAYOUT
+# Magic runs each script in build/layout, where it writes the .mag and .gds files.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/frontend.gds
+
+build/layout/bootstrap.gds: layout/bootstrap.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/bootstrap.tcl < /dev/null > bootstrap.log 2>&1
+	test -s $@
+
+build/layout/frontend_phase.gds: layout/phase.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/phase.tcl < /dev/null > phase.log 2>&1
+	test -s $@
+
+build/layout/frontend.gds: layout/frontend.tcl build/layout/bootstrap.gds build/layout/frontend_phase.gds
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/frontend.tcl < /dev/null > frontend.log 2>&1
+	test -s $@
+
+# A PNG of the drawn front end for the README and the datasheet; committed, so made on request
+layout-plot: build/layout/frontend.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/frontend.gds frontend doc/frontend_layout.png
+
 # GENERATED NETLISTS
 generated: $(GENERATED)
 
@@ -29,8 +57,12 @@ cells/cdac.spice: scripts/gen_cdac.py
 benches/sfdr_stimulus.inc: scripts/gen_sfdr_stimulus.py
 	$(PYTHON) scripts/gen_sfdr_stimulus.py $@
 
-benches/sequence_saves.inc: scripts/gen_sequence_saves.py meas/stress.py meas/settle.py cells/frontend.spice cells/bootstrap.spice
-	$(PYTHON) scripts/gen_sequence_saves.py $@
+# The sequence bench probes the drawn front end by its extracted net names.
+build/extracted/frontend.spice: build/layout/frontend.gds cells/frontend.spice cells/bootstrap.spice
+	$(SIGNOFF) extract signoff/frontend.toml frontend
+
+benches/sequence_saves.inc: scripts/gen_sequence_saves.py meas/stress.py meas/settle.py build/extracted/frontend.spice
+	$(PYTHON) scripts/gen_sequence_saves.py build/extracted/frontend.spice $@
 
 # ONE CONVERSION OF EACH MODE
 convert: all
@@ -41,7 +73,7 @@ convert: all
 
 # SAMPLER OFFSET WITH AND WITHOUT THE DUMMY
 sampler-offset: all
-	$(SIGNOFF) sim $(CONFIG) frontend_sample --corner tt --out build/sampler_offset
+	$(SIGNOFF) sim signoff/frontend.toml frontend_sample --corner tt --out build/sampler_offset
 	{ echo "Written by make sampler-offset from the frontend_sample bench at tt, schematic."; \
 	  grep -E "^(offset_mv|spread_mv|nodummy_offset_mv|nodummy_spread_mv) = " \
 	    build/sampler_offset/spec/frontend_sample/tt/run.log; } > doc/sampler_offset.txt

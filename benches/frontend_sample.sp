@@ -2,7 +2,6 @@
 
 .include cells/bootstrap.spice
 .include cells/frontend.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period = {1/fclk_fast}
 .param frame = {12*period}

@@ -113,3 +113,48 @@ Second review
      - minor
      - VALID pulses once per completed conversion, repeated codes included, and never for the first frame after EN rises.
      - the convert benches (exactly eight VALID pulses for eight frames after the discarded one), the RTL and gate-level testbench in ``tests/logic`` (repeated codes, no pulse before the second frame), and the logic row (pending)
+
+Third review
+------------
+
+This review read the plan against the landed first cut and the remaining work (layout and extraction, the model and its parameters, the logic flow and its power, the planted faults, CPU time). The findings were checked against the kit's model files and the sign-off command's help text. Nothing was simulated in the review. The last row was found afterwards, by a run of the sequence bench at a crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Any corner. The netlist header that a command bench gets loads the corner without mismatch, so a DAC run through it draws no unit mismatch and the model would take exactly zero. A check for a missing parameter does not catch a zero. The kit's MIM matching is 0.47% / sqrt(area in um2) after a 0.15 um edge growth, 0.41% for one 1 um unit, so the SNDR budget holds.
+     - serious
+     - The model bench makes its own fixed-seed draw from the corner's mismatch section, prints the sigma it drew, and fails when it is zero.
+     - the model bench (pending)
+   * - T2
+     - The day the front end is drawn. The sequence bench probes into it through ``mahsar`` (``xadc.xfrontend.xbootmain.cascode``), but the extracted cell is flat (``xbootmain_cascode``) and the sign-off command rewrites probes only for instances placed in the deck itself. The stress and settling measures would lose their columns at every corner.
+     - serious
+     - The sequence bench's saves are generated with the extracted names and every name is checked against the extracted netlist, so ``make`` stops when one is missing. The stress measure maps the schematic's device terminals to the same names.
+     - ``tests/test_stress.py``, ``tests/test_sequence_saves.py``, and the sequence bench at every corner on the extracted front end
+   * - T3
+     - The model bench costs about 37 CPU minutes per corner, and a fault aimed at one of its rows reruns it at every corner, adding over an hour. ``convert_fast`` and ``sequence`` already took 24 to 27 of the default 30 minutes.
+     - serious
+     - Every bench that runs the logic on transistors sets 45 minutes, and every planted fault is aimed at a short bench (the front-end fault at ``frontend_sample``, the layout fault at LVS).
+     - ``signoff/mahsar.toml`` and ``signoff/frontend.toml``, and the CI time reported for each landing
+   * - T4
+     - Holding the dummy's drive off moves the sampler offset from -2.26 to -4.02 mV (tt, schematic) while the pedestal spread moves from 0.139 to 0.119 mV, so no row saw the dummy and a slip in its path would pass.
+     - serious
+     - An own row bounds the sampler offset from below at every corner on the extracted front end, and the front-end fault is aimed at it.
+     - ``sampler_offset`` in ``signoff/frontend.toml`` and the planted front-end fault
+   * - T5
+     - The flow runs before the benches, so it has no activity from the logic bench, loads only the slow and fast Liberty, and one report at 24 MHz counts the low-power logic at four times its clock.
+     - minor
+     - Make writes its own VCD from an Icarus run of conversions, and an OpenSTA script reports the logic's power with the typical Liberty at 24 MHz and at 6 MHz.
+     - the power rows (pending)
+   * - X1
+     - ss, -40 C, 1.98 V (sequence bench, schematic). JOIN's pfet saw 2.151 V from gate to source, because node B went below ground. No corner of the specification combines slow devices and the cold with the highest supply.
+     - serious
+     - See the design notes for the mend. The crossing stays as an own row.
+     - ``device_stress_cold_high_supply`` in ``signoff/mahsar.toml``, and ``make crossings`` (``doc/crossings.rst``)

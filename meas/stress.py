@@ -77,6 +77,23 @@ def node_names(devices):
     return sorted({n for _, _, terminals in devices for n in terminals.values() if n != "0"})
 
 
+def extracted_name(name, drawn=FRONTEND_PATH):
+    """Net name once the cell placed at drawn is simulated from its flat extraction (x1.n becomes x1_n)."""
+    if not name.startswith(drawn + "."):
+        return name
+    return drawn + "." + name[len(drawn) + 1:].replace(".", "_")
+
+
+def as_extracted(devices, drawn=FRONTEND_PATH):
+    return [(path, model, {pin: extracted_name(node, drawn) for pin, node in terminals.items()})
+            for path, model, terminals in devices]
+
+
+def frontend_devices():
+    """Thin-oxide front-end devices, named as the sequence bench sees the drawn front end."""
+    return as_extracted(flatten(read_subcircuits(FRONTEND_CELLS), "frontend", FRONTEND_PATH, FRONTEND_NETS))
+
+
 def worst_stress(devices, voltages):
     """Largest voltage across any terminal pair of any device; gate-bulk counts only while the channel is off."""
     worst = (0.0, None, None)
@@ -106,7 +123,7 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "sequence.txt")
     try:
-        devices = flatten(read_subcircuits(FRONTEND_CELLS), "frontend", FRONTEND_PATH, FRONTEND_NETS)
+        devices = frontend_devices()
         names = node_names(devices)
         table = read_table(path, ["time", "v(xadc.track)"] + [f"v({name})" for name in names])
         # Before the first TRACK, TOP floats at whatever the operating point gave it, so the window opens there.

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from meas.record import RecordError
-from meas.stress import FRONTEND_CELLS, FRONTEND_NETS, FRONTEND_PATH, flatten, main, node_names, read_subcircuits, worst_stress
+from meas.stress import (as_extracted, extracted_name, flatten, frontend_devices, main, node_names, read_subcircuits,
+                         worst_stress)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(os.path.dirname(__file__), "cases", "stress_block.spice")
@@ -70,6 +71,27 @@ def test_unknown_subcircuit_fails():
         flatten(read_subcircuits([CASE]), "nothing", "x", [])
 
 
+# EXTRACTED NAMES
+def test_extracted_names_join_the_path_below_the_drawn_cell():
+    assert extracted_name("xadc.xfrontend.xbootmain.cascode") == "xadc.xfrontend.xbootmain_cascode"
+    assert extracted_name("xadc.xfrontend.node_b") == "xadc.xfrontend.node_b"
+    assert extracted_name("xadc.top") == "xadc.top"
+    assert extracted_name("xadc.xfrontendx.a.b") == "xadc.xfrontendx.a.b"
+
+
+def test_extracted_devices_keep_their_terminals():
+    found = as_extracted(devices(), drawn="xtop")
+    assert found[0][2] == {"d": "b", "g": "a", "s": "xtop.xp1_mid", "b": "0"}
+    assert node_names(found) == ["a", "b", "vdd", "xtop.xp1_mid", "xtop.xp2_mid"]
+
+
+def test_front_end_probes_use_extracted_names():
+    names = node_names(frontend_devices())
+    assert "xadc.xfrontend.xbootmain_cascode" in names
+    assert "xadc.xfrontend.xbootdummy_pass_gate" in names
+    assert not any(name.count(".") > 2 for name in names)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(RecordError):
         read_subcircuits([str(tmp_path / "absent.spice")])
@@ -78,7 +100,7 @@ def test_missing_netlist_fails(tmp_path):
 # WHOLE FRONT-END RECORD
 def front_end_record(path, track_at, before, after):
     """Every front-end node at 0 V but VDDA; TOP steps from one value to another at 40 ns."""
-    names = node_names(flatten(read_subcircuits(FRONTEND_CELLS), "frontend", FRONTEND_PATH, FRONTEND_NETS))
+    names = node_names(frontend_devices())
     time = np.arange(0, 100e-9, 0.5e-9)
     columns = {"time": time}
     for name in names:
