@@ -44,9 +44,4 @@ XCPASS pass_gate BOTTOM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * is a thick-oxide device. Both widths hold the gate fall time constant under 0.1 ns at ss, -40 C.
 XMCASCODE GATE VDDA cascode VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 XMOFF cascode clkon_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE LOADS
-CWIRE_GATE GATE VSS 5f
-CWIRE_TOP top VSS 3f
-CWIRE_CLOCK clkon_b VSS 2f
 .ends bootstrap

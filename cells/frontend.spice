@@ -118,18 +118,4 @@ XMJOINONB_PB join_on_b join_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMJOINONB_PC join_on_b dummy_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJOININV_N join_on join_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJOININV_P join_on join_on_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* WIRE LOADS
-CWIRE_TOP TOP VSS 5f
-CWIRE_NODEB node_b VSS 3f
-CWIRE_AUX aux VSS 2f
-CWIRE_GATEMAIN gate_main VSS 3f
-CWIRE_GATEDUMMY gate_dummy VSS 3f
-CWIRE_TRACK track_on VSS 2f
-CWIRE_TRACKB track_b VSS 2f
-CWIRE_DRIVE drive VSS 2f
-CWIRE_DRIVEB drive_b VSS 2f
-CWIRE_JOIN join_on VSS 2f
-CWIRE_JOINB join_on_b VSS 2f
-CWIRE_DUMMYON dummy_on VSS 2f
 .ends frontend
