@@ -22,24 +22,25 @@ $(LOGIC): build/logic/sar_logic.json scripts/logic_to_spice.py
 	$(PYTHON) scripts/logic_to_spice.py build/logic/sar_logic.json $@
 
 # FRONT-END LAYOUT
-# Magic runs each script in build/layout, where it writes the .mag and .gds files.
+# Magic runs each script in build/layout, where it writes the .mag and .gds files. Every script
+# sources layout/common.tcl.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/frontend.gds
 
-build/layout/bootstrap.gds: layout/bootstrap.tcl
+build/layout/bootstrap.gds: layout/bootstrap.tcl layout/common.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/bootstrap.tcl < /dev/null > bootstrap.log 2>&1
 	test -s $@
 
-build/layout/frontend_phase.gds: layout/phase.tcl
+build/layout/frontend_phase.gds: layout/phase.tcl layout/common.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/phase.tcl < /dev/null > phase.log 2>&1
 	test -s $@
 
-build/layout/frontend.gds: layout/frontend.tcl build/layout/bootstrap.gds build/layout/frontend_phase.gds
+build/layout/frontend.gds: layout/frontend.tcl layout/common.tcl build/layout/bootstrap.gds build/layout/frontend_phase.gds
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/frontend.tcl < /dev/null > frontend.log 2>&1
 	test -s $@
@@ -78,6 +79,17 @@ sampler-offset: all
 	  grep -E "^(offset_mv|spread_mv|nodummy_offset_mv|nodummy_spread_mv) = " \
 	    build/sampler_offset/spec/frontend_sample/tt/run.log; } > doc/sampler_offset.txt
 	cat doc/sampler_offset.txt
+
+# CROSSINGS
+# Each block's shortest bench at the crossings in benches/crossings.toml, outside CI, written to
+# doc/crossings.rst. The front end is simulated from its schematic unless CROSSINGS_LAYOUT names
+# the folder that holds frontend.gds and bootstrap.gds.
+CROSSINGS_BENCHES ?= frontend_sample,comparator_offset,pedestal,convert_fast
+CROSSINGS_LAYOUT ?=
+
+.PHONY: crossings
+crossings: $(LOGIC) cells/cdac.spice
+	$(PYTHON) scripts/crossings.py --benches $(CROSSINGS_BENCHES) $(if $(CROSSINGS_LAYOUT),--layout $(CROSSINGS_LAYOUT))
 
 # TEST COMMAND
 # Every configuration in signoff/ runs whole; the pending list is printed whatever the verdict.

@@ -11,10 +11,10 @@ XMINV_P clkon_b CLKON VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * or the sampled node would lose charge through it at the sampling edge.
 XMDELAY1_N clkon_d1 CLKON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDELAY1_P clkon_d1 CLKON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDELAY1 clkon_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDELAY1 clkon_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=4 ; 35 fF with the node's 5.2 fF of wiring
 XMDELAY2_N clkon_late clkon_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDELAY2_P clkon_late clkon_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDELAY2 clkon_late VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDELAY2 clkon_late VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=4 ; 35 fF with the node's 5.0 fF of wiring
 XMGROUNDON_N ground_on clkon_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGROUNDON_P ground_on clkon_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGROUND BOTTOM ground_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel for low leakage off a floating plate

@@ -17,12 +17,15 @@ XMDUMMY2 TOP gate_dummy TOP VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.457 as
 XBOOTDUMMY node_b gate_dummy dummy_on VDDA VSS bootstrap
 
 * AUXILIARY TRACK AND HOLD
-* 3 um halves settle the hold cap within a few ns at ss, -40 C, so the input draws no aux current
-* by the time the main switch opens
+* 3 um halves settle the hold cap well inside the track window at ss, -40 C (a time constant of
+* about 8 ns near 0.9 V, the weakest point), so the input draws almost no aux current by the time
+* the main switch opens
 XMAUX_N VIN track_on aux VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMAUX_P VIN track_b aux VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 400 fF, over ten times the dummy gate network in series with its boost capacitor
-XCAUX aux VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 815 fF, well over ten times the dummy gate network in series with its boost capacitor. The
+* drawn node B (about 12 fF of plate and wiring) draws its charge from here when DRIVE closes,
+* and at 400 fF the droop cost about 1 mV of offset at ff.
+XCAUX aux VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * NODE B SWITCHES
 * Smallest lvt halves that settle node B well inside the DRIVE window, to keep junctions off TOP
@@ -37,21 +40,21 @@ XMJOIN_P node_b join_on_b TOP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.2
 * nothing there.
 XMTRACK1_N track_b TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMTRACK1_P track_b TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCTRACK1 track_b VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCTRACK1 track_b VSS sky130_fd_pr__cap_mim_m3_1 w=3.05 l=4 ; 35 fF with the node's 7.7 fF of wiring
 XMTRACK2_N track_on track_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTRACK2_P track_on track_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * DUMMY PHASE
-* Each slow stage is a long-channel inverter on 35 fF of MIM, which keeps the next gate from
-* kicking the node past the rails. HOLD rises on the same edge that opens the main switch, so
-* the dummy waits two slow stages. The same delay keeps the dummy on until JOIN has opened at
-* the end of the frame.
+* Each slow stage is a long-channel inverter on 35 fF, MIM and drawn wiring together, which
+* keeps the next gate from kicking the node past the rails. HOLD rises on the same edge that
+* opens the main switch, so the dummy waits two slow stages. The same delay keeps the dummy on
+* until JOIN has opened at the end of the frame.
 XMHOLD1_N hold_d1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHOLD1_P hold_d1 HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCHOLD1 hold_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCHOLD1 hold_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=4 ; 35 fF with the node's 5.1 fF of wiring
 XMHOLD2_N hold_d2 hold_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHOLD2_P hold_d2 hold_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCHOLD2 hold_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCHOLD2 hold_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=4 ; 35 fF with the node's 6.8 fF of wiring
 XMHOLD3_N hold_late_b hold_d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHOLD3_P hold_late_b hold_d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDUMMYON_N dummy_on hold_late_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -63,16 +66,16 @@ XMDUMMYON_P dummy_on hold_late_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 * dummy turns off (JOIN is open by then), which keeps it from being pulled below ground.
 XMDUMMYDELAY1_N dummy_d1 dummy_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDUMMYDELAY1_P dummy_d1 dummy_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDUMMYDELAY1 dummy_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDUMMYDELAY1 dummy_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.35 l=4 ; 35 fF with the node's 5.3 fF of wiring
 XMDUMMYDELAY2_N dummy_d2 dummy_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDUMMYDELAY2_P dummy_d2 dummy_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDUMMYDELAY2 dummy_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDUMMYDELAY2 dummy_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.15 l=4 ; 35 fF with the node's 7.2 fF of wiring
 XMDUMMYDELAY3_N dummy_d3 dummy_d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDUMMYDELAY3_P dummy_d3 dummy_d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDUMMYDELAY3 dummy_d3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDUMMYDELAY3 dummy_d3 VSS sky130_fd_pr__cap_mim_m3_1 w=3.35 l=4 ; 35 fF with the node's 5.3 fF of wiring
 XMDUMMYDELAY4_N dummy_d4 dummy_d3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDUMMYDELAY4_P dummy_d4 dummy_d3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDUMMYDELAY4 dummy_d4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDUMMYDELAY4 dummy_d4 VSS sky130_fd_pr__cap_mim_m3_1 w=2.9 l=4 ; 35 fF with the node's 9.2 fF of wiring
 XMNODEB_GROUNDON_NA nodeb_ground dummy_d4 nodeb_ground_n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNODEB_GROUNDON_NB nodeb_ground_n1 dummy_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMNODEB_GROUNDON_PA nodeb_ground dummy_d4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -85,10 +88,10 @@ XMNODEB_GROUND node_b nodeb_ground VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=
 * above it falls.
 XMDUMMYDELAY5_N dummy_d5 dummy_d4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDUMMYDELAY5_P dummy_d5 dummy_d4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDUMMYDELAY5 dummy_d5 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDUMMYDELAY5 dummy_d5 VSS sky130_fd_pr__cap_mim_m3_1 w=3.35 l=4 ; 35 fF with the node's 5.3 fF of wiring
 XMDUMMYDELAY6_N dummy_d6 dummy_d5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDUMMYDELAY6_P dummy_d6 dummy_d5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCDUMMYDELAY6 dummy_d6 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCDUMMYDELAY6 dummy_d6 VSS sky130_fd_pr__cap_mim_m3_1 w=3.0 l=4 ; 35 fF with the node's 8.5 fF of wiring
 XMJOINB_N join_b JOIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJOINB_P join_b JOIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMDRIVEB_NA drive_b dummy_d6 drive_n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -104,10 +107,10 @@ XMDRIVEINV_P drive drive_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * JOIN closes two slow stages after DRIVE has opened, and opens at once at the end.
 XMJOINDELAY1_N join_d1 join_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJOINDELAY1_P join_d1 join_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCJOINDELAY1 join_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCJOINDELAY1 join_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=4 ; 35 fF with the node's 5.2 fF of wiring
 XMJOINDELAY2_N join_d2 join_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJOINDELAY2_P join_d2 join_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCJOINDELAY2 join_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCJOINDELAY2 join_d2 VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=4 ; 35 fF with the node's 6.9 fF of wiring
 XMJOINDELAY3_N join_late join_d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMJOINDELAY3_P join_late join_d2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMJOINONB_NA join_on_b dummy_on join_n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

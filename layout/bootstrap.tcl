@@ -1,82 +1,4 @@
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Straight wire between two centre points, with square ends
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# VIAS
-# Pads carry the one-direction overlap along y, so vertical wires take them unchanged.
-proc via {level x y} {
-    switch $level {
-        mcon { centred viali $x $y 0.17 0.17; centred m1 $x $y 0.23 0.29 }
-        via1 { centred via1 $x $y 0.26 0.26; centred m1 $x $y 0.26 0.32; centred m2 $x $y 0.26 0.32 }
-        via2 { centred via2 $x $y 0.28 0.28; centred m2 $x $y 0.28 0.37; centred m3 $x $y 0.34 0.34 }
-        via3 { centred via3 $x $y 0.32 0.32; centred m3 $x $y 0.32 0.38; centred m4 $x $y 0.34 0.34 }
-    }
-}
-
-proc stack {x y levels} {
-    foreach level $levels { via $level $x $y }
-}
-
-proc polycontact {x y} {
-    centred poly $x $y 0.33 0.33
-    centred polycont $x $y 0.17 0.17
-    centred li $x $y 0.33 0.17
-    via mcon $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# DEVICES
-proc generate {type args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-}
-
-proc place {name cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
-# One finger with no gate contact, its diffusion edge on the row line. The strips
-# are remembered as left, right and the device's centre height.
-proc mos {name type x w l} {
-    global nfet_top pfet_bottom device
-    set cell [generate $type w $w l $l nf 1 guard 0 topc 0 botc 0]
-    if {[string index $type 0] eq "n"} {
-        set y [expr {$nfet_top - $w / 2.0}]
-    } else {
-        set y [expr {$pfet_bottom + $w / 2.0}]
-    }
-    place $name $cell $x $y
-    set offset [expr {$l / 2.0 + 0.145}]
-    set device($name) [list [expr {$x - $offset}] [expr {$x + $offset}] $y]
-}
-
-proc left {name} { global device; return [lindex $device($name) 0] }
-proc right {name} { global device; return [lindex $device($name) 1] }
-proc middle {name} { global device; return [lindex $device($name) 2] }
+source [file join [file dirname [info script]] common.tcl]
 
 # An nfet below a pfet on one gate strip, which gets its contact in the channel
 # on the left. Either device may be left out.
@@ -89,16 +11,6 @@ proc column {x nname ntype nw nl pname ptype pw pl} {
     set top [expr {$pname ne "" ? $pfet_bottom : $input_y}]
     rect poly [expr {$x - $l / 2.0}] $bottom [expr {$x + $l / 2.0}] $top
     polycontact [expr {$x - $l / 2.0 - 0.145}] $input_y
-}
-
-proc to_rail {name side} {
-    global nfet_top vss_top vdd_bottom
-    set x [expr {$side eq "left" ? [left $name] : [right $name]}]
-    if {[middle $name] < $nfet_top} {
-        wire m1 0.23 $x $vss_top $x [middle $name]
-    } else {
-        wire m1 0.23 $x [middle $name] $x $vdd_bottom
-    }
 }
 
 proc tap_input {name net} {
@@ -202,24 +114,21 @@ pin BOTTOM m2 19.0 0 19.5 0.55
 # Both sit left of the logic, mirrored so that their top plates reach out to the
 # right. The vias land 1.34 um clear of the capacitor layer, the closest that other
 # metal3 may come, and one bottom plate covers both capacitors for the same reason.
-set delay_cap [generate cap_mim_m3_1 w 4 l 4]
-place XCDELAY1 $delay_cap 3.23 2.5 h
-place XCDELAY2 $delay_cap 3.23 7.34 h
-rect m3 0.3 4.5 6.16 5.35
-foreach x {1.5 3.0 4.5} { stack $x 0.25 {via1 via2} }
-rect m4 5.5 4.08 7.77 4.42
-rect m4 5.5 5.08 7.77 5.8
-foreach net {clkon_d1 clkon_late} {
-    stack 7.6 $track($net) {via2 via3}
-    centred m3 7.6 $track($net) 0.5 0.5
+# The widths come from cells/bootstrap.spice, and each top-plate strap starts on its
+# plate's right-hand edge.
+foreach {cap width y strap} {XCDELAY1 3.4 2.5 {4.08 4.42} XCDELAY2 3.4 7.34 {5.08 5.8}} {
+    place $cap [generate cap_mim_m3_1 w $width l 4] 3.23 $y h
+    rect m4 [expr {3.5 + $width / 2.0}] [lindex $strap 0] 7.77 [lindex $strap 1]
 }
+rect m3 0.3 0.3 6.16 9.54
+foreach x {1.5 3.0 4.5} { stack $x 0.25 {via1 via2} }
+foreach net {clkon_d1 clkon_late} { stack 7.6 $track($net) {via2 via3} }
 
 # PASS GATE CAPACITOR
 set pass_cap [generate cap_mim_m3_1 w 2 l 2]
 place XCPASS $pass_cap 18.07 8.2
 rect m4 14.43 7.83 16.7 8.17
 stack 14.6 8.0 {via2 via3}
-centred m3 14.6 8.0 0.5 0.5
 wire m2 0.14 14.6 8.0 [right XMPASS_OFF] 8.0
 wire m2 0.14 [right XMPASS_OFF] 8.0 [right XMPASS_OFF] [middle XMPASS_OFF]
 via via1 [right XMPASS_OFF] [middle XMPASS_OFF]

@@ -1,54 +1,8 @@
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# VIAS
-# A via1 pad is long along y for "v" on metal1 and along x on metal2, and the reverse for "h".
-proc via {level x y {along v}} {
-    switch $level {
-        mcon { centred viali $x $y 0.17 0.17; centred m1 $x $y 0.23 0.29 }
-        via1 {
-            centred via1 $x $y 0.26 0.26
-            if {$along eq "v"} {
-                centred m1 $x $y 0.26 0.36; centred m2 $x $y 0.36 0.26
-            } else {
-                centred m1 $x $y 0.36 0.26; centred m2 $x $y 0.26 0.36
-            }
-        }
-        via2 { centred via2 $x $y 0.28 0.28; centred m2 $x $y 0.28 0.38; centred m3 $x $y 0.34 0.34 }
-        via3 { centred via3 $x $y 0.32 0.32; centred m3 $x $y 0.32 0.42; centred m4 $x $y 0.38 0.38 }
-    }
-}
-
-# A metal3 landing pad keeps the stack above the metal3 minimum area.
-proc stack {x y levels} {
-    foreach level $levels { via $level $x $y }
-    if {[lsearch $levels via2] >= 0 && [lsearch $levels via3] >= 0} { centred m3 $x $y 0.5 0.5 }
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # CELLS
-proc place {name cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
 proc device {name type x y args} {
-    global generated
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-    if {[lsearch $generated $cell] < 0} { lappend generated $cell }
-    place $name $cell $x $y
+    place $name [generate $type {*}$args] $x $y
 }
 
 # Substrate ring on local interconnect, so that metal1 can cross it anywhere
@@ -72,12 +26,6 @@ proc ntap {x1 y1 x2 y2} {
     rect nsubdiffcont $x1 $y1 $x2 $y2
 }
 
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
-
 foreach cell {bootstrap frontend_phase} {
     if {![file exists $cell.mag]} { error "$cell.mag is missing; build it first" }
 }
@@ -85,7 +33,6 @@ foreach cell {bootstrap frontend_phase} {
 # Start from an empty cell, not from the copy left by the last run
 file delete frontend.mag
 load frontend
-set generated {}
 
 # FLOORPLAN
 # The strip's centre is the origin. The bootstraps stand side by side above it, each GATE
@@ -221,10 +168,9 @@ stack 2.04 -9.0 {via2 via3}
 
 # HOLD CAPACITOR
 # Mirrored, so its bottom-plate contact faces away from the aux line. The bottom plate
-# runs on as a metal3 shield where the aux line crosses TOP.
-set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
-lappend generated $cap
-place XCAUX $cap -12 -7 h
+# runs on as a metal3 shield where the aux line crosses TOP. Its right-hand edge is held
+# where the aux line and the shield meet it, and the capacitor takes the space to the left.
+place XCAUX [generate cap_mim_m3_1 w 20 l 20] -15.0 -7.9 h
 rect m3 -4.3 -9.6 1.0 -8.4
 rect m4 -4.6 -9.25 5.25 -8.75
 
@@ -313,14 +259,14 @@ via mcon 3.8 -14.165
 rect m1 3.685 -14.7 3.915 -14.02
 
 # PORTS
-pin VIN 1 m2 $left 0.395 [expr {$left + 0.5}] 0.755
-pin TOP 2 m2 0.065 $bottom 0.415 [expr {$bottom + 0.5}]
+pin VIN m2 $left 0.395 [expr {$left + 0.5}] 0.755 1
+pin TOP m2 0.065 $bottom 0.415 [expr {$bottom + 0.5}] 2
 foreach {net index} {TRACK 3 HOLD 4 JOIN 5} {
     set y [expr {$track_y + 0.5 * ($index - 3)}]
-    pin $net $index m2 [expr {$right - 0.5}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    pin $net m2 [expr {$right - 0.5}] [expr {$y - 0.15}] $right [expr {$y + 0.15}] $index
 }
-pin VDDA 6 m1 -1.335 [expr {$boot_y + 28.4}] 1.335 [expr {$boot_y + 29.0}]
-pin VSS 7 m1 $left $bottom [expr {$left + 0.5}] [expr {$bottom + 0.6}]
+pin VDDA m1 -1.335 [expr {$boot_y + 28.4}] 1.335 [expr {$boot_y + 29.0}] 6
+pin VSS m1 $left $bottom [expr {$left + 0.5}] [expr {$bottom + 0.6}] 7
 
 # CHECK AND WRITE
 select top cell

@@ -1,82 +1,4 @@
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc centred {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Straight wire between two centre points, with square ends
-proc wire {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# VIAS
-# Pads carry the one-direction overlap along y, so vertical wires take them unchanged.
-proc via {level x y} {
-    switch $level {
-        mcon { centred viali $x $y 0.17 0.17; centred m1 $x $y 0.23 0.29 }
-        via1 { centred via1 $x $y 0.26 0.26; centred m1 $x $y 0.26 0.32; centred m2 $x $y 0.26 0.32 }
-        via2 { centred via2 $x $y 0.28 0.28; centred m2 $x $y 0.28 0.37; centred m3 $x $y 0.34 0.34 }
-        via3 { centred via3 $x $y 0.32 0.32; centred m3 $x $y 0.32 0.38; centred m4 $x $y 0.34 0.34 }
-    }
-}
-
-proc stack {x y levels} {
-    foreach level $levels { via $level $x $y }
-}
-
-proc polycontact {x y} {
-    centred poly $x $y 0.33 0.33
-    centred polycont $x $y 0.17 0.17
-    centred li $x $y 0.33 0.17
-    via mcon $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# DEVICES
-proc generate {type args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-}
-
-proc place {name cell x y {orientation 0}} {
-    box values 0 0 0 0
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
-# One finger with no gate contact, its diffusion edge on the row line. The strips
-# are remembered as left, right and the device's centre height.
-proc mos {name type x w l} {
-    global nfet_top pfet_bottom device
-    set cell [generate $type w $w l $l nf 1 guard 0 topc 0 botc 0]
-    if {[string index $type 0] eq "n"} {
-        set y [expr {$nfet_top - $w / 2.0}]
-    } else {
-        set y [expr {$pfet_bottom + $w / 2.0}]
-    }
-    place $name $cell $x $y
-    set offset [expr {$l / 2.0 + 0.145}]
-    set device($name) [list [expr {$x - $offset}] [expr {$x + $offset}] $y]
-}
-
-proc left {name} { global device; return [lindex $device($name) 0] }
-proc right {name} { global device; return [lindex $device($name) 1] }
-proc middle {name} { global device; return [lindex $device($name) 2] }
+source [file join [file dirname [info script]] common.tcl]
 
 # An nfet below a pfet on one gate strip. Signals flow from right to left, so the
 # strip gets its contact in the channel on the right and the output is on the left.
@@ -91,16 +13,6 @@ proc column {x nname pname nw pw l} {
 # Joins a strip to the facing strip of the device on its left
 proc bridge {from to} {
     wire m1 0.23 [left $from] [middle $from] [right $to] [middle $from]
-}
-
-proc to_rail {name side} {
-    global nfet_top vss_top vdd_bottom
-    set x [expr {$side eq "left" ? [left $name] : [right $name]}]
-    if {[middle $name] < $nfet_top} {
-        wire m1 0.23 $x $vss_top $x [middle $name]
-    } else {
-        wire m1 0.23 $x [middle $name] $x $vdd_bottom
-    }
 }
 
 proc track {net} {
@@ -271,33 +183,36 @@ foreach {net name} {nodeb_ground XMNODEB_GROUNDON_NA drive_b XMDRIVEB_NA drive X
 # Rotated so that the bottom-plate via rows of the two rows lie between them. Each
 # top plate reaches its driver through a via column 1.34 um clear of every capacitor,
 # the closest that other metal3 may come, above the upper row or below the lower one.
-set delay_cap [generate cap_mim_m3_1 w 4 l 4]
+# The widths come from cells/frontend.spice, where each one makes up 35 fF with the
+# wiring of its node. A narrower capacitor keeps its via row in place and gives up
+# width on its top-plate side, because the via rows of the two rows interleave.
 set upper_y 9.27
 set lower_y 4.88
-foreach {cap stage centre row} {
-    XCHOLD1 HOLD1 1.54 upper               XCHOLD2 HOLD2 0.14 lower
-    XCDUMMYDELAY1 DUMMYDELAY1 -3.30 upper  XCDUMMYDELAY2 DUMMYDELAY2 -4.70 lower
-    XCDUMMYDELAY3 DUMMYDELAY3 -8.14 upper  XCDUMMYDELAY4 DUMMYDELAY4 -9.54 lower
-    XCDUMMYDELAY5 DUMMYDELAY5 -12.98 upper XCDUMMYDELAY6 DUMMYDELAY6 -14.38 lower
-    XCJOINDELAY1 JOINDELAY1 -21.15 upper   XCJOINDELAY2 JOINDELAY2 -22.55 lower
-    XCTRACK1 TRACK1 -29.25 upper
+foreach {cap stage width centre row} {
+    XCHOLD1 HOLD1 3.4 1.54 upper                 XCHOLD2 HOLD2 3.2 0.14 lower
+    XCDUMMYDELAY1 DUMMYDELAY1 3.35 -3.30 upper   XCDUMMYDELAY2 DUMMYDELAY2 3.15 -4.70 lower
+    XCDUMMYDELAY3 DUMMYDELAY3 3.35 -8.14 upper   XCDUMMYDELAY4 DUMMYDELAY4 2.9 -9.54 lower
+    XCDUMMYDELAY5 DUMMYDELAY5 3.35 -12.98 upper  XCDUMMYDELAY6 DUMMYDELAY6 3.0 -14.38 lower
+    XCJOINDELAY1 JOINDELAY1 3.4 -21.15 upper     XCJOINDELAY2 JOINDELAY2 3.2 -22.55 lower
+    XCTRACK1 TRACK1 3.05 -29.25 upper
 } {
     set x [expr {$origin + $centre}]
     set driver [left XM${stage}_N]
     set tab [expr {max($x - 1.5, min($x + 1.5, $driver))}]
+    set delay_cap [generate cap_mim_m3_1 w $width l 4]
+    set shift [expr {2.0 - $width / 2.0}]
     if {$row eq "upper"} {
-        place $cap $delay_cap $x $upper_y 90
-        set plate [expr {$upper_y + 2.4}]
+        place $cap $delay_cap $x [expr {$upper_y - $shift}] 90
+        set plate [expr {$upper_y - 1.6 + $width}]
         set y 13.6
     } else {
-        place $cap $delay_cap $x $lower_y 270
-        set plate [expr {$lower_y - 2.4}]
+        place $cap $delay_cap $x [expr {$lower_y + $shift}] 270
+        set plate [expr {$lower_y + 1.6 - $width}]
         set y 0.55
     }
     wire m4 0.5 $tab $plate $tab $y
     wire m4 0.5 $tab $y $driver $y
     stack $driver $y {via2 via3}
-    centred m3 $driver $y 0.5 0.5
     wire m2 0.14 $driver $y $driver [middle XM${stage}_N]
     via via1 $driver [middle XM${stage}_N]
 }
