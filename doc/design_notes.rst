@@ -16,6 +16,19 @@ Front end
 - **Stack nodes 0.2 V below ground.** NAND and NOR inner nodes were pulled below ground when a gate above them fell first. The first-falling input now sits at the bottom of each stack.
 - **Node B at -0.15 V when its ground switch released.** A 4/0.5 um switch injected about 11 fC. It is now 1/0.5 um.
 
+Front-end layout
+----------------
+
+The front end is drawn by three Magic scripts (``layout/bootstrap.tcl``, ``layout/phase.tcl`` and ``layout/frontend.tcl``) with shared procs in ``layout/common.tcl``. Figures here come from ``frontend_sample`` in ``signoff/frontend.toml``, extracted unless marked schematic.
+
+- **Drawn wiring slowed the phase logic.** Each slow node carried 5 to 9 fF of wiring beside its 35 fF MIM, so the eight stages before DRIVE took 18.9 ns instead of 15.5 ns at ss_cold and DRIVE shrank from 5.9 to 3.0 ns. Node B stopped 81 mV short of the aux hold node and the spread was 0.541 mV. Every delay MIM is now narrowed so that MIM and extracted wiring make 35 fF again (the widths are in the netlists), which gives DRIVE 5.6 ns and a spread of 0.206 mV at ss_cold.
+- **Node B is heavier drawn than in the schematic.** The dummy bootstrap's plate puts about 12 fF on node B, which drooped the 400 fF aux hold cap twice as far when DRIVE closed, and the offset at ff_hot fell to -3.99 mV. The aux hold cap is now 815 fF (20 x 20 um), and the offset there is -2.89 mV. In exchange the aux T/H ends its track window 0.83 mV from a mid-range input at ss_cold (0.01 mV before), which moves the held sample by a few microvolts only, because the aux value sets just the dummy's overdrive.
+- **TRACK kicked the main boost plate.** The first TRACK route passed 0.5 um from the main bootstrap and coupled 2.4 fF into its plates, which moved the offset at tt from -2.85 to -3.33 mV. A VDDA shield on metal4 now runs between the route and both bootstraps.
+- **MIM rules near stacked capacitors.** Metal3 within 1.34 um of a MIM (capm.11), vias too near the capacitor layer (capm.8) and 0.3 um between wide metal4 plates (met4.5b) were flagged in Magic's full rules. Neighbouring delay capacitors on VSS share one bottom plate, vias keep 1.34 um from every capacitor, and the two rows of the phase cell's capacitors sit 0.1 um further apart.
+- **Second runs placed every device twice.** Magic loaded the .mag left by the previous run and the script drew over it. Each script now deletes its own .mag before it starts.
+- **The extraction counts the dummy's diffusion twice.** Magic gives a device whose source and drain share a net the whole of that net's diffusion as its source, on top of the shares it gives the other fingers. TOP carries about 3.6 fF more junction in simulation than is drawn. It moves offset and spread by under 0.01 mV, so we leave it, on the pessimistic side.
+- **Schematic timing now runs faster than drawn.** The schematic carries no wiring, so its slow stages sit on 26 to 30 fF, and at ss_cold DRIVE starts 13.0 ns after the sampling edge instead of 16.3 ns. Every row is judged on the extracted front end.
+
 Comparator
 ----------
 
