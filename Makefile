@@ -75,7 +75,7 @@ convert: all
 # SAMPLER OFFSET WITH AND WITHOUT THE DUMMY
 sampler-offset: all
 	$(SIGNOFF) sim signoff/frontend.toml frontend_sample --corner tt --out build/sampler_offset
-	{ echo "Written by make sampler-offset from the frontend_sample bench at tt, schematic."; \
+	{ echo "Written by make sampler-offset from the frontend_sample bench at tt, extracted front end."; \
 	  grep -E "^(offset_mv|spread_mv|nodummy_offset_mv|nodummy_spread_mv) = " \
 	    build/sampler_offset/spec/frontend_sample/tt/run.log; } > doc/sampler_offset.txt
 	cat doc/sampler_offset.txt
@@ -83,7 +83,7 @@ sampler-offset: all
 # CROSSINGS
 # Each block's shortest bench at the crossings in benches/crossings.toml, outside CI, written to
 # doc/crossings.rst. The front end is simulated from its schematic unless CROSSINGS_LAYOUT names
-# the folder that holds frontend.gds and bootstrap.gds.
+# the folder that holds frontend.gds.
 CROSSINGS_BENCHES ?= frontend_sample,comparator_offset,pedestal,convert_fast
 CROSSINGS_LAYOUT ?=
 
