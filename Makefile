@@ -86,10 +86,11 @@ sampler-offset: all
 # the folder that holds frontend.gds.
 CROSSINGS_BENCHES ?= frontend_sample,comparator_offset,pedestal,convert_fast
 CROSSINGS_LAYOUT ?=
+CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings
 crossings: $(LOGIC) cells/cdac.spice
-	$(PYTHON) scripts/crossings.py --benches $(CROSSINGS_BENCHES) $(if $(CROSSINGS_LAYOUT),--layout $(CROSSINGS_LAYOUT))
+	$(PYTHON) scripts/crossings.py --benches $(CROSSINGS_BENCHES) --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_LAYOUT),--layout $(CROSSINGS_LAYOUT))
 
 # TEST COMMAND
 # Every configuration in signoff/ runs whole; the pending list is printed whatever the verdict.

@@ -53,5 +53,6 @@ Whole converter
 
 - **Device stress of 2.05 V before the first frame (sequence bench, tt).** With EN low TOP floats. The operating point put it at an arbitrary level, and the DAC's return to mid then drove it to -0.25 V while the main switch's gate sat at ground. The stress window now opens at the first TRACK rise. A real power-up starts TOP at 0 V and the DAC at mid, and the first TRACK takes TOP to the input within a cycle.
 - **Input switch judged against a step it cannot see.** The settling measure first took every pass switch's residue at the end of its window, including a full-scale input step that lands on the main switch just before sampling. The main switch then lagged by 1.54 mV (sequence bench, tt). That is the 100 ohm source and the DAC together, and a half-LSB row cannot hold a step of 1.4 V in one cycle. The row now judges the input switch only for frames whose input lies within 16 LSB of the trip point. The far-step lag is printed as ``settle_input_switch_far_mv``.
-- **Device stress of 2.078 V at ff_hot (sequence bench).** VDDA is 1.98 V there, so a device between the rails has no margin left. The main bootstrap's bottom plate dips 0.1 V below ground at turn-on while its ground switch's gate is at VDDA, because the first gate charge flows through that 2/0.5 um switch. The DRIVE and JOIN pfets and several gate devices see edges 40 to 80 mV past the rails. This is not mended yet, and the row stays on the pending list. tt and ss_cold give 1.905 and 1.878 V.
+- **Device stress of 2.078 V at ff_hot (sequence bench).** VDDA is 1.98 V there, so a device between the rails has no margin left. The main bootstrap's bottom plate dips 0.1 V below ground at turn-on while its ground switch's gate is at VDDA, because the first gate charge flows through that 2/0.5 um switch. The DRIVE and JOIN pfets and several gate devices see edges 40 to 80 mV past the rails. tt and ss_cold give 1.905 and 1.878 V. Three attempts on the bootstrap and node B brought ff_hot to 2.079 V at best, and none was kept (``doc/stress_attempts.rst``). The row stays on the pending list.
+- **Device stress of 2.150 V at ss, -40 C, 1.98 V (sequence bench, schematic).** EN falls late in a conversion at 0.2 V. TOP then floats, and the DAC's return to mid takes it to -0.17 V while JOIN's pfet gate sits at VDDA. No front-end change moved it. The crossing is kept as the row ``device_stress_cold_high_supply`` and stays pending, because the mend lies in how the controller leaves a conversion.
 - **Pedestal measurement refused its own ff_hot record.** The DAC-reach check allowed no reach above 1.0001, but in the pedestal bench at ff_hot a step away from the comparator's pair reached 1.001 and a step into it 0.973, because the pair's gate charge on TOP rises as it turns on. The bound is now 1.01, which still refuses a doubled or reversed step.

@@ -1,0 +1,54 @@
+Device stress attempts
+======================
+
+The ``device_stress`` row holds every front-end device pair (gate to source, gate to drain, drain to source) at or below 1.98 V over the ``sequence`` bench. At ff_hot and at the cold high-supply crossing VDDA itself is 1.98 V, so a node between the rails has no margin, and any edge that rings past a rail or any node that leaves the rails misses the row.
+
+What the sequence bench shows
+-----------------------------
+
+We read the worst pair and its time in the stress measure's record of each run. At ff_hot (schematic) the baseline is 2.094 to 2.099 V over two runs, made after the estimated wire loads were removed and the delay capacitors were sized for their drawn wiring. Two causes add up there:
+
+- The main bootstrap's bottom plate dips about 0.1 V below ground at turn-on. The first gate charge flows through the 2/0.5 um ground switch while the thick-oxide devices above it see the full boosted gate.
+- The edges of HOLD, JOIN and the two delay nodes overshoot the rails by 46 to 66 mV, because the gate capacitance that each drives couples its edge back onto the node.
+
+At ss, -40 C and 1.98 V the worst pair is JOIN's pfet, gate to source, at 2.150 V. It comes after EN falls late in a conversion at 0.2 V. The front end is then off and TOP floats, and when the DAC returns to mid TOP falls to -0.17 V while JOIN's gate sits at VDDA.
+
+Attempts
+--------
+
+Each attempt was a variant of ``cells/bootstrap.spice`` or ``cells/frontend.spice`` simulated with ``signoff sim signoff/mahsar.toml sequence --corner ff_hot --schematic`` and then at the cold high-supply crossing. The run folders lay under ``build/`` and were not kept, so the figures below are those read from their logs at the time. None of the variants was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 16 16
+
+   * - Attempt
+     - Change
+     - ff_hot (V)
+     - ss, -40 C, 1.98 V (V)
+   * - baseline
+     - the front end as committed
+     - 2.094 to 2.099
+     - 2.150
+   * - 1
+     - 200 fF of MIM from the main bootstrap's bottom plate to ground, so the first gate charge comes from that capacitor, and node B's ground switch released one delay stage later
+     - 2.079
+     - 2.150
+   * - 2
+     - the bottom-plate ground switch shortened from 0.5 to 0.25 um, with the same later release of node B
+     - 2.080
+     - 2.150
+   * - 3
+     - attempt 2 with node B's ground switch at 0.42/0.25 um
+     - 2.111
+     - 2.150
+
+Attempts 1 and 2 removed most of the bottom plate's dip, and the worst pair then moved to the edge overshoot of HOLD and JOIN, which no change in the bootstrap touches. Attempt 3 made node B's release faster and worse. The cold high-supply figure did not move in any attempt, because it comes from the controller and not from the front end.
+
+Where the mend lies
+-------------------
+
+- At ff_hot the phase nets' overshoot must shrink to a few tens of millivolts. Slower phase edges in the local phase logic would do that, but they take time from the sampling window at ss_cold, so the change needs the sampling budget reworked with it. It has not been simulated.
+- At the cold high-supply crossing the controller must not move the DAC while TOP floats. Holding the last code while EN is low would leave TOP where the conversion left it, but the DAC outputs must still be defined after reset for the logic's reset test. The change belongs with the controller's own bench, and it has not been simulated either.
+
+Both rows stay in ``signoff/pending`` with these figures until that work is done.
