@@ -3,8 +3,8 @@ comparator input-referred offset, fast and low-power modes
 .include ../cells/tripref.spice
 
 * fast = 1 selects the fast clock with LP low, fast = 0 the low-power clock with LP high.
-* Every strobe k = 2..11 sees TOP at VTRIP + x0 + (k - 2) dx.
-.param fast=1 x0=-13.5e-3 dx=3e-3
+* TOP sits at VTRIP + level for the whole frame.
+.param fast=1 level=0
 .param tck={fast/fclk_fast + (1 - fast)/fclk_low}
 .param edge=0.2n
 
@@ -17,18 +17,9 @@ RREFL refl_source vrefl 10
 Xtripref vrefh vrefl vtrip 0 tripref
 
 * TOP DRIVE
-* TOP follows the live VTRIP node plus a staircase, through the input resistance, onto a DAC-sized load.
-ECOPY top_source stair vtrip 0 1
-VSTAIR stair 0 pwl(0 {x0}
-+ {2.5*tck} {x0} {2.5*tck+edge} {x0+dx}
-+ {3.5*tck} {x0+dx} {3.5*tck+edge} {x0+2*dx}
-+ {4.5*tck} {x0+2*dx} {4.5*tck+edge} {x0+3*dx}
-+ {5.5*tck} {x0+3*dx} {5.5*tck+edge} {x0+4*dx}
-+ {6.5*tck} {x0+4*dx} {6.5*tck+edge} {x0+5*dx}
-+ {7.5*tck} {x0+5*dx} {7.5*tck+edge} {x0+6*dx}
-+ {8.5*tck} {x0+6*dx} {8.5*tck+edge} {x0+7*dx}
-+ {9.5*tck} {x0+7*dx} {9.5*tck+edge} {x0+8*dx}
-+ {10.5*tck} {x0+8*dx} {10.5*tck+edge} {x0+9*dx})
+* TOP follows the live VTRIP node plus the level, through the input resistance, onto a DAC-sized load.
+ECOPY top_source level vtrip 0 1
+VLEVEL level 0 {level}
 RTOP top_source top {rin}
 XDAC1 top 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XDAC2 top 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
@@ -60,95 +51,65 @@ VPERIOD period 0 {tck}
 set num_threads=1
 
 * SEARCH
-* Each run decides ten staircase levels. A bracketed flip is refined nine-fold until the
-* bracket is under 45 uV, and the offset is its midpoint. A missed window moves on and
-* doubles its step, so a flip that drifts across the frame cannot trap the search.
+* The offset is the flip point at the last strobe of a frame (cycle 11), after nine strobes have
+* fired. The first strobe follows no latch reset and flips about 0.3 mV lower at ss, so a staircase
+* across the frame has no single flip point. Each run holds one level and asks only the last decision.
+* Ten halvings of a 25.6 mV window leave a 25 uV bracket, and the offset is its midpoint.
+* Vectors do not outlive a run, so the bracket is carried in shell variables, in whole 25 uV
+* units to avoid rounding.
 foreach fast 1 0
-  set x0 = -13.5e-3
-  set dx = 3e-3
-  set done = 0
-  set gain = 0
+  set low = -512
+  set high = 512
+  set trial = 1
   repeat 10
-    if $done eq 0
-      alterparam fast = $fast
-      alterparam x0 = $x0
-      alterparam dx = $dx
-      reset
-      run
-      let tck = v(period)[0]
-      let half = v(vdda)[0]/2
-      let first = -1
-      let k = 2
-      repeat 10
-        let read = length(time) - mean(time ge (k + 0.5)*tck)*length(time)
-        let before = length(time) - mean(time ge (k*tck - 0.5e-9))*length(time)
-        if first lt 0
-          if v(out)[read] gt half
-            let first = k
-            let above = v(top)[before] - v(vtrip)[before]
-          else
-            let below = v(top)[before] - v(vtrip)[before]
-          end
-        end
-        if k eq 2
-          let pre2 = v(xcomp.prep)[before] - v(xcomp.pren)[before]
-          let in2 = v(xcomp.inp)[before] - v(xcomp.inn)[before]
-        end
-        if k eq 11
-          let pre11 = v(xcomp.prep)[before] - v(xcomp.pren)[before]
-          let in11 = v(xcomp.inp)[before] - v(xcomp.inn)[before]
-        end
-        let k = k + 1
-      end
-
-      * all low
-      if first lt 0
-        let next = $x0 + 8*$dx
-        let step = 2*$dx
-        set x0 = "$&next"
-        set dx = "$&step"
-      else
-
-        * all high
-        if first eq 2
-          let next = $x0 - 17*$dx
-          let step = 2*$dx
-          set x0 = "$&next"
-          set dx = "$&step"
-        else
-
-          * bracketed
-          if $dx lt 1e-3
-            if $gain eq 0
-              let gain = (pre11 - pre2)/(in11 - in2)
-              set gain = "$&gain"
-            end
-          end
-          if $dx lt 45e-6
-            let result = 500*(above + below)
-            set result = "$&result"
-            set done = 1
-          else
-            let next = $x0 + (first - 3)*$dx
-            let step = $dx/9
-            set x0 = "$&next"
-            set dx = "$&step"
-          end
-        end
-      end
+    let middle = ($low + $high)/2
+    let volts = 25e-6*middle
+    set middle = "$&middle"
+    set level = "$&volts"
+    alterparam fast = $fast
+    alterparam level = $level
+    reset
+    run
+    let tck = v(period)[0]
+    let half = v(vdda)[0]/2
+    let read = length(time) - mean(time ge 11.5*tck)*length(time)
+    let before = length(time) - mean(time ge (11*tck - 0.5e-9))*length(time)
+    if v(out)[read] gt half
+      set high = $middle
+    else
+      set low = $middle
     end
+
+    * gain from trials 4 and 5, 0.8 mV apart and within 1.6 mV of the flip
+    let pre = v(xcomp.prep)[before] - v(xcomp.pren)[before]
+    let in = v(xcomp.inp)[before] - v(xcomp.inn)[before]
+    if $trial eq 4
+      set pre4 = "$&pre"
+      set in4 = "$&in"
+    end
+    if $trial eq 5
+      set pre5 = "$&pre"
+      set in5 = "$&in"
+    end
+    let next = $trial + 1
+    set trial = "$&next"
   end
-  if $done eq 0
-    echo "offset search did not converge"
+
+  if $high eq 512
+    echo "flip point outside the search window"
+    quit 1
+  end
+  if $low eq -512
+    echo "flip point outside the search window"
     quit 1
   end
   if $fast eq 1
-    let offset_fast_mv = $result
-    let preamp_gain_fast = $gain
+    let offset_fast_mv = 12.5e-3*($low + $high)
+    let preamp_gain_fast = ($pre5 - $pre4)/($in5 - $in4)
     print offset_fast_mv preamp_gain_fast
   else
-    let offset_low_mv = $result
-    let preamp_gain_low = $gain
+    let offset_low_mv = 12.5e-3*($low + $high)
+    let preamp_gain_low = ($pre5 - $pre4)/($in5 - $in4)
     print offset_low_mv preamp_gain_low
   end
 end

@@ -39,6 +39,8 @@ Comparator
 - **Reference side 1.5 to 1.7 mV off in the first kept frame after power-up.** The wake-up bench starts every node at 0 V. The hold cap followed VTRIP while EN was low, but the preamp's tail fell by 0.36 V when the bias came on, and its channel charge pulled about 28 fC out of the isolated hold cap. VTRIP then recovers with a time constant of about 0.3 us and refills the hold cap only during TRACK, so each frame kept about 0.3 of the previous error (wake_up at tt, ss_cold and ff_hot: 1.55, 1.69 and 1.16 mV before any fix). Three changes were tried. A latch that keeps both gates on VTRIP until the first TRACK ends cut this to 1.19, 1.69 and 1.16 mV, because only two cycles pass before the first TRACK. Leaving the TOP-side gate floating in that time halved the charge taken from VTRIP, but the floating gate fell to 0.58 V and took 3 mV out of VTRIP when it was reset, so it was dropped. The fix that stands is the latch with a 12-cycle wake frame in the controller before the first frame, which gives 0.22, 0.42 and 0.14 mV at tt, ss_cold and ff_hot. The sequence bench at ss_cold had shown the same transient as a 1.19 mV reference reset residue in the first kept frame. With the fix that residue is 0.18 mV, and the worst switch there is DRIVE at 0.279 mV.
 - **Tail current 24 uA instead of 30 uA.** The tail runs at a lower drain voltage than the bias diode. The bias resistor was shortened to 140 kohm, and the tail is taken as 27 uA.
 
+- **Offset search failed to converge at ss, 1.62 V, 105 C.** The StrongARM's reset edge lifts both preamp outputs by about 0.2 V, and the kick reaches both preamp gates through the pair's Cgd and the cross-coupled caps. The reference-side gate sits on its 1.15 pF hold cap and returns with the outputs, but the TOP-side gate is kicked by 35 mV and recovers through the join switches while the 48 kohm loads are still settling. With TOP held at VTRIP, the TOP-side gate is still 46 uV low at the next strobe and the preamp output is 2.7 mV off (comparator_offset probe at the crossing, fast mode, schematic). The first strobe of a frame follows no reset, so it flips about 0.28 mV below the other nine (0.34 mV at ss_cold, 0.03 mV at tt). The staircase search met the lower flip point at strobe 2 and the higher one later in the frame, and used up its ten runs. The hold is not the cause, because the reference-side gate moved by 5 uV when its reset opened and by 8 uV over the rest of the frame. The search now holds TOP at one level per run and bisects on the decision at the last strobe, in ten runs to a 25 uV bracket. It gives 0.29 mV (gain 9.4) in fast mode and 0.04 mV in low-power mode at the crossing, and 1.30 and 1.27 mV of sigma over 30 seeds at tt. The old gain figure differenced strobe 11 against strobe 2 and read 10.4 at ss_cold, where the new one reads 11.5. The step costs only the first decision of a conversion 0.2 to 0.25 LSB at ss, so the comparator was left as it is. A 1.7 um MIM from STB to each preamp output cut the step from 2.7 to 0.5 mV at the preamp output, but it moved the fast-mode flip point by -0.2 to -0.7 mV across tt, ss_cold and the crossing, and it was not kept.
+
 SAR controller
 --------------
 

@@ -19,7 +19,6 @@ BENCHES = {
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ROW = re.compile(r"^row (\S+), (.*)$")
-SOURCE = re.compile(r"^Not a sign-off\. (.*); runs in ")
 
 
 def crossings(path):
@@ -41,15 +40,19 @@ def run(bench, corner, args):
         with open(log) as handle:
             lines = handle.read().splitlines()
         status = lines[1].split() if len(lines) > 1 else []
-        if status[:2] == ["exit", "status"]:
-            returncode, text = int(status[2]), "\n".join(lines[2:])
+        if status[:2] != ["exit", "status"]:
+            sys.exit(f"{log}: no exit status on its second line")
+        returncode = int(status[2])
+        if len(lines) > 2 and lines[2].startswith("revision "):
+            revision, text = lines[2][len("revision "):], "\n".join(lines[3:])
         else:
-            returncode, text = 0, "\n".join(lines[1:])
+            revision, text = "not recorded", "\n".join(lines[2:])
     else:
+        revision = args.revision
         done = subprocess.run(command, capture_output=True, text=True)
         returncode, text = done.returncode, done.stdout + done.stderr
         with open(log, "w") as handle:
-            handle.write(" ".join(command) + f"\nexit status {returncode}\n" + text)
+            handle.write(" ".join(command) + f"\nexit status {returncode}\nrevision {revision}\n" + text)
 
     figures = {}
     for name in ("run.log", "post.log"):
@@ -61,12 +64,26 @@ def run(bench, corner, args):
                     if match:
                         figures[match.group(1)] = match.group(2)
     rows = [m.groups() for m in map(ROW.match, text.splitlines()) if m]
-    source = next((m.group(1) for m in map(SOURCE.match, text.splitlines()) if m), None)
     problems = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ") and "=" not in line]
     if returncode != 0 and not problems:
         problems.append(f"signoff sim exited with {returncode}")
     return {"bench": bench, "corner": corner, "folder": folder, "figures": figures, "rows": rows,
-            "source": source, "problems": problems}
+            "problems": problems, "revision": revision}
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def number(text):
+    try:
+        return f"{float(text):.4g}"
+    except ValueError:
+        return text
 
 
 def table(header, lines):
@@ -100,6 +117,22 @@ def write_doc(path, corners, results, benches, args):
                  [[c["name"], c["process"], c["vdd"], c["temp"], f"{c['res']}, {c['cap']}"] for c in corners])
     out.append("")
 
+    misses = []
+    for (bench, corner), result in results.items():
+        # signoff exits non-zero for a missed row or a failed run, never for a stretch row alone
+        missed = [f"``{row}`` {verdict}" for row, verdict in result["rows"]
+                  if verdict.startswith("missed") and not row.endswith("_stretch")]
+        if result["problems"]:
+            misses.append(f"- {bench} at {corner}: " + "; ".join(missed or result["problems"]))
+    out += ["Misses", "------", ""]
+    if misses:
+        out += ["Every failed run and every missed row other than a stretch row is listed here. How each is handled "
+                "is written in ``doc/design_notes.rst``, and what stays open is in ``signoff/pending``.", ""]
+        out += misses
+    else:
+        out.append("No run failed and no row other than a stretch row was missed.")
+    out.append("")
+
     for bench in BENCHES:
         title = f"{bench} ({BENCHES[bench][0]})"
         out += [title, "-" * len(title), ""]
@@ -112,15 +145,12 @@ def write_doc(path, corners, results, benches, args):
         for corner in corners:
             result = results[(bench, corner["name"])]
             figures = result["figures"]
-            lines.append([corner["name"]] + [figures.get(name, "") for name in names])
-            for row, verdict in result["rows"]:
-                notes.append(f"- {corner['name']}: row ``{row}``, {verdict}")
-            for problem in result["problems"]:
-                notes.append(f"- {corner['name']}: {problem}")
-            source = result["source"] or "no simulation record"
-            notes.append(f"- {corner['name']}: {source}, run in ``{result['folder']}``")
+            lines.append([corner["name"]] + [number(figures.get(name, "")) for name in names])
+            verdicts = [f"``{row}`` {verdict}" for row, verdict in result["rows"]] + result["problems"]
+            notes.append(f"- {corner['name']} (revision {result['revision']}, ``{result['folder']}``): "
+                         + ("; ".join(verdicts) if verdicts else "no row"))
         out += table(["Crossing"] + names, lines)
-        out += ["", "Rows and runs, as signoff printed them:", ""] + notes + [""]
+        out += ["", "Rows, as signoff printed them:", ""] + notes + [""]
     with open(path, "w") as handle:
         handle.write("\n".join(out))
 
@@ -135,6 +165,7 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--keep", action="store_true", help="take runs already logged in --out as they are")
     args = parser.parse_args(argv[1:])
+    args.revision = revision()
     benches = [b for b in args.benches.split(",") if b]
     unknown = [b for b in benches if b not in BENCHES]
     if unknown:
