@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in. Every figure comes from a schematic run at the corner named. Front-end figures come from the frontend_sample and pedestal benches and comparator figures from the comparator_offset bench, as the block was built, unless another bench is named. The block revisions they describe are not kept.
+Each entry is a failure met while building the converter, with its cause and the fix that went in, or the reason none has yet. Figures come from schematic runs at the corner named unless an entry says extracted, which is the case for most entries after the front end was drawn. Front-end figures come from the frontend_sample and pedestal benches and comparator figures from the comparator_offset bench, as the block was built, unless another bench is named. The block revisions they describe are not kept.
 
 Front end
 ---------
@@ -15,6 +15,10 @@ Front end
 - **Ron of 160 ohm at ss_cold.** The boost cap went from 458 to 600 fF and the main fingers from 2.0 to 2.1 um.
 - **Stack nodes 0.2 V below ground.** NAND and NOR inner nodes were pulled below ground when a gate above them fell first. The first-falling input now sits at the bottom of each stack.
 - **Node B at -0.15 V when its ground switch released.** A 4/0.5 um switch injected about 11 fC. It is now 1/0.5 um.
+
+- **Spread of 7.15 mV at ff, 1.62 V, 105 C (frontend_sample at ff_hot with VDDA at 1.62 V, extracted; 3.87 mV on the schematic).** The two top inputs lose charge through the lvt pfets of node B's switches. Their gates sit at VDDA when off, which is only 20 mV above a 1.6 V input. At ff and 105 C a 1/0.35 um pfet_01v8_lvt still carries 89 nA with 0.1 V across it and 416 nA with 1.6 V. In the 1.6 V frame, XMJOIN_P first takes about 0.45 uA from TOP for the 8 ns that node B is held at ground after the sampling edge. DRIVE then charges node B (about 52 fF drawn) from the 815 fF aux hold node, which drops 95 mV, and after JOIN XMDRIVE_P lets node B and TOP leak into that lower node, so TOP falls another 6.3 mV in the hold. When a probe of the extracted netlist makes both pfets leak-free, err_160 goes from -11.47 to -3.12 mV and lines up with the lower inputs. The 1.46 V input loses about 1 mV the same way. At ff_hot the gates sit 0.38 V above a 1.6 V input and the spread is 0.204 mV. At ss, 1.62 V and 105 C the pfets do not leak (0.241 mV, extracted).
+- **Regular-Vt pfets there cost the slow corner.** pfet_01v8 1/0.15 for both gives 0.262 mV at ff, 1.62 V, 105 C, but 0.421 mV at ss_cold (both schematic), with the 1.04 V input out of line. Near 1 V at ss, -40 C and 1.62 V only the lvt pfet conducts (64 uS, against 7 uS for pfet_01v8 and 0.05 uS for the lvt nfet). The drawn DRIVE window is 5.5 ns, and a probe of the extracted netlist leaves node B 100 to 150 mV short of aux at 1.0 and 1.1 V.
+- **A well on the boost plate passes both corners but overstresses the pfets.** With both pfets' n-well on the dummy bootstrap's plate, and JOIN reaching TOP through an nfet on the dummy gate, the spread is 0.417 mV at ff, 1.62 V, 105 C and 0.244 mV at ss_cold (schematic). At ff_hot (1.98 V) those pfets then see 2.07 V from gate to well while off, which is over the 1.98 V limit. Neither change is kept. The node-B switches need an off state that does not rely on VDDA being above the input, such as nfets with boosted gates like the main switch, and that is a redesign of node B's switching. The crossing is kept as the row ``sampler_spread_fast_low_supply`` of ``signoff/frontend.toml`` and stays pending until node B's switches are redesigned.
 
 Front-end layout
 ----------------
