@@ -82,15 +82,17 @@ sampler-offset: all
 
 # CROSSINGS
 # Each block's shortest bench at the crossings in benches/crossings.toml, outside CI, written to
-# doc/crossings.rst. The front end is simulated from its schematic unless CROSSINGS_LAYOUT names
-# the folder that holds frontend.gds.
+# doc/crossings.rst. The front end is simulated from its extraction, or from its schematic with
+# CROSSINGS_LAYOUT left empty. CROSSINGS_KEEP=1 takes the runs already logged in build/crossings.
 CROSSINGS_BENCHES ?= frontend_sample,comparator_offset,pedestal,convert_fast
-CROSSINGS_LAYOUT ?=
+CROSSINGS_LAYOUT ?= build/layout
 CROSSINGS_JOBS ?= 2
+CROSSINGS_KEEP ?=
 
 .PHONY: crossings
-crossings: $(LOGIC) cells/cdac.spice
-	$(PYTHON) scripts/crossings.py --benches $(CROSSINGS_BENCHES) --jobs $(CROSSINGS_JOBS) $(if $(CROSSINGS_LAYOUT),--layout $(CROSSINGS_LAYOUT))
+crossings: all
+	$(PYTHON) scripts/crossings.py --benches $(CROSSINGS_BENCHES) --jobs $(CROSSINGS_JOBS) \
+	  $(if $(CROSSINGS_LAYOUT),--layout $(CROSSINGS_LAYOUT)) $(if $(CROSSINGS_KEEP),--keep)
 
 # TEST COMMAND
 # Every configuration in signoff/ runs whole; the pending list is printed whatever the verdict.

@@ -21,7 +21,6 @@ Misses
 Every failed run and every missed row other than a stretch row is listed here. How each is handled is written in ``doc/design_notes.rst``, and what stays open is in ``signoff/pending``.
 
 - frontend_sample at ff_hot_1v62: ``sampler_spread`` missed on the schematic: 7.15223 mV (at most 0.5) at ff_hot_1v62
-- comparator_offset at ss_hot_1v62: comparator_offset ss_hot_1v62: ngspice: exit code 1; see build/crossings/comparator_offset_ss_hot_1v62/spec/comparator_offset/ss_hot_1v62/run.log
 - pedestal at ff_hot_1v62: ``pedestal_spread`` missed on the schematic: 4.918 mV (at most 0.5) at ff_hot_1v62
 - pedestal at ss_passives_low: ``pedestal_spread`` missed on the schematic: 0.5091 mV (at most 0.5) at ss_passives_low
 
@@ -40,11 +39,11 @@ ff_passives_high  0.1682     -2.162     112.3        103.2        -1.813        
 
 Rows, as signoff printed them:
 
-- ss_hot_1v62 (revision not recorded, ``build/crossings/frontend_sample_ss_hot_1v62``): ``sampler_spread`` met on the schematic: 0.237827 mV (at most 0.5) at ss_hot_1v62; ``sampler_offset`` met on the schematic: -1.63125 mV (at least -4) at ss_hot_1v62
-- ff_hot_1v62 (revision not recorded, ``build/crossings/frontend_sample_ff_hot_1v62``): ``sampler_spread`` missed on the schematic: 7.15223 mV (at most 0.5) at ff_hot_1v62; ``sampler_offset`` met on the schematic: -3.25054 mV (at least -4) at ff_hot_1v62; signoff sim exited with 1
-- ss_cold_1v98 (revision not recorded, ``build/crossings/frontend_sample_ss_cold_1v98``): ``sampler_spread`` met on the schematic: 0.148373 mV (at most 0.5) at ss_cold_1v98; ``sampler_offset`` met on the schematic: -1.76894 mV (at least -4) at ss_cold_1v98
-- ss_passives_low (revision not recorded, ``build/crossings/frontend_sample_ss_passives_low``): ``sampler_spread`` met on the schematic: 0.271462 mV (at most 0.5) at ss_passives_low; ``sampler_offset`` met on the schematic: -1.90904 mV (at least -4) at ss_passives_low
-- ff_passives_high (revision not recorded, ``build/crossings/frontend_sample_ff_passives_high``): ``sampler_spread`` met on the schematic: 0.168238 mV (at most 0.5) at ff_passives_high; ``sampler_offset`` met on the schematic: -2.1616 mV (at least -4) at ff_passives_high
+- ss_hot_1v62 (revision f482353 with uncommitted changes, ``build/crossings/frontend_sample_ss_hot_1v62``): ``sampler_spread`` met on the schematic: 0.237827 mV (at most 0.5) at ss_hot_1v62; ``sampler_offset`` met on the schematic: -1.63125 mV (at least -4) at ss_hot_1v62
+- ff_hot_1v62 (revision f482353 with uncommitted changes, ``build/crossings/frontend_sample_ff_hot_1v62``): ``sampler_spread`` missed on the schematic: 7.15223 mV (at most 0.5) at ff_hot_1v62; ``sampler_offset`` met on the schematic: -3.25054 mV (at least -4) at ff_hot_1v62; signoff sim exited with 1
+- ss_cold_1v98 (revision f482353 with uncommitted changes, ``build/crossings/frontend_sample_ss_cold_1v98``): ``sampler_spread`` met on the schematic: 0.148373 mV (at most 0.5) at ss_cold_1v98; ``sampler_offset`` met on the schematic: -1.76894 mV (at least -4) at ss_cold_1v98
+- ss_passives_low (revision f482353 with uncommitted changes, ``build/crossings/frontend_sample_ss_passives_low``): ``sampler_spread`` met on the schematic: 0.271462 mV (at most 0.5) at ss_passives_low; ``sampler_offset`` met on the schematic: -1.90904 mV (at least -4) at ss_passives_low
+- ff_passives_high (revision f482353 with uncommitted changes, ``build/crossings/frontend_sample_ff_passives_high``): ``sampler_spread`` met on the schematic: 0.168238 mV (at most 0.5) at ff_passives_high; ``sampler_offset`` met on the schematic: -2.1616 mV (at least -4) at ff_passives_high
 
 comparator_offset (comparator, nominal devices)
 -----------------------------------------------
@@ -52,20 +51,20 @@ comparator_offset (comparator, nominal devices)
 ================  ==============  =============  ================  ===============
 Crossing          offset_fast_mv  offset_low_mv  preamp_gain_fast  preamp_gain_low
 ================  ==============  =============  ================  ===============
-ss_hot_1v62
-ff_hot_1v62       0.1374          0.07406        8.944             11.36
-ss_cold_1v98      -0.3337         -0.4075        14.74             18.29
-ss_passives_low   -0.2593         -0.4074        10.74             13.53
-ff_passives_high  -0.0004255      -0.07418       12.02             14.61
+ss_hot_1v62       0.2875          0.0375         9.434             11.4
+ff_hot_1v62       0.1875          0.0875         9.126             11.26
+ss_cold_1v98      -0.3625         -0.4375        14.62             18.41
+ss_passives_low   -0.2625         -0.4125        10.85             13.64
+ff_passives_high  -0.0125         -0.0625        12.35             14.88
 ================  ==============  =============  ================  ===============
 
 Rows, as signoff printed them:
 
-- ss_hot_1v62 (revision not recorded, ``build/crossings/comparator_offset_ss_hot_1v62``): comparator_offset ss_hot_1v62: ngspice: exit code 1; see build/crossings/comparator_offset_ss_hot_1v62/spec/comparator_offset/ss_hot_1v62/run.log
-- ff_hot_1v62 (revision not recorded, ``build/crossings/comparator_offset_ff_hot_1v62``): no row
-- ss_cold_1v98 (revision not recorded, ``build/crossings/comparator_offset_ss_cold_1v98``): no row
-- ss_passives_low (revision not recorded, ``build/crossings/comparator_offset_ss_passives_low``): no row
-- ff_passives_high (revision not recorded, ``build/crossings/comparator_offset_ff_passives_high``): no row
+- ss_hot_1v62 (revision e0d896d, ``build/crossings/comparator_offset_ss_hot_1v62``): no row
+- ff_hot_1v62 (revision e0d896d, ``build/crossings/comparator_offset_ff_hot_1v62``): no row
+- ss_cold_1v98 (revision e0d896d, ``build/crossings/comparator_offset_ss_cold_1v98``): no row
+- ss_passives_low (revision e0d896d, ``build/crossings/comparator_offset_ss_passives_low``): no row
+- ff_passives_high (revision e0d896d, ``build/crossings/comparator_offset_ff_passives_high``): no row
 
 pedestal (DAC and trip reference with the front end)
 ----------------------------------------------------
@@ -82,11 +81,11 @@ ff_passives_high  0.1306     -2.024     0.9809  0.9928
 
 Rows, as signoff printed them:
 
-- ss_hot_1v62 (revision not recorded, ``build/crossings/pedestal_ss_hot_1v62``): ``pedestal_spread`` met on the schematic: 0.3838 mV (at most 0.5) at ss_hot_1v62; ``pedestal_spread_stretch`` missed on the schematic: 0.3838 mV (at most 0.2) at ss_hot_1v62
-- ff_hot_1v62 (revision not recorded, ``build/crossings/pedestal_ff_hot_1v62``): ``pedestal_spread`` missed on the schematic: 4.918 mV (at most 0.5) at ff_hot_1v62; ``pedestal_spread_stretch`` missed on the schematic: 4.918 mV (at most 0.2) at ff_hot_1v62; signoff sim exited with 1
-- ss_cold_1v98 (revision not recorded, ``build/crossings/pedestal_ss_cold_1v98``): ``pedestal_spread`` met on the schematic: 0.2477 mV (at most 0.5) at ss_cold_1v98; ``pedestal_spread_stretch`` missed on the schematic: 0.2477 mV (at most 0.2) at ss_cold_1v98
-- ss_passives_low (revision not recorded, ``build/crossings/pedestal_ss_passives_low``): ``pedestal_spread`` missed on the schematic: 0.5091 mV (at most 0.5) at ss_passives_low; ``pedestal_spread_stretch`` missed on the schematic: 0.5091 mV (at most 0.2) at ss_passives_low; signoff sim exited with 1
-- ff_passives_high (revision not recorded, ``build/crossings/pedestal_ff_passives_high``): ``pedestal_spread`` met on the schematic: 0.1306 mV (at most 0.5) at ff_passives_high; ``pedestal_spread_stretch`` met on the schematic: 0.1306 mV (at most 0.2) at ff_passives_high
+- ss_hot_1v62 (revision f482353 with uncommitted changes, ``build/crossings/pedestal_ss_hot_1v62``): ``pedestal_spread`` met on the schematic: 0.3838 mV (at most 0.5) at ss_hot_1v62; ``pedestal_spread_stretch`` missed on the schematic: 0.3838 mV (at most 0.2) at ss_hot_1v62
+- ff_hot_1v62 (revision f482353 with uncommitted changes, ``build/crossings/pedestal_ff_hot_1v62``): ``pedestal_spread`` missed on the schematic: 4.918 mV (at most 0.5) at ff_hot_1v62; ``pedestal_spread_stretch`` missed on the schematic: 4.918 mV (at most 0.2) at ff_hot_1v62; signoff sim exited with 1
+- ss_cold_1v98 (revision f482353 with uncommitted changes, ``build/crossings/pedestal_ss_cold_1v98``): ``pedestal_spread`` met on the schematic: 0.2477 mV (at most 0.5) at ss_cold_1v98; ``pedestal_spread_stretch`` missed on the schematic: 0.2477 mV (at most 0.2) at ss_cold_1v98
+- ss_passives_low (revision f482353 with uncommitted changes, ``build/crossings/pedestal_ss_passives_low``): ``pedestal_spread`` missed on the schematic: 0.5091 mV (at most 0.5) at ss_passives_low; ``pedestal_spread_stretch`` missed on the schematic: 0.5091 mV (at most 0.2) at ss_passives_low; signoff sim exited with 1
+- ff_passives_high (revision f482353 with uncommitted changes, ``build/crossings/pedestal_ff_passives_high``): ``pedestal_spread`` met on the schematic: 0.1306 mV (at most 0.5) at ff_passives_high; ``pedestal_spread_stretch`` met on the schematic: 0.1306 mV (at most 0.2) at ff_passives_high
 
 convert_fast (whole converter with its logic)
 ---------------------------------------------

@@ -30,7 +30,7 @@ The front end is drawn by three Magic scripts (``layout/bootstrap.tcl``, ``layou
 - **TRACK kicked the main boost plate.** The first TRACK route passed 0.5 um from the main bootstrap and coupled 2.4 fF into its plates, which moved the offset at tt from -2.85 to -3.33 mV. A VDDA shield on metal4 now runs between the route and both bootstraps.
 - **MIM rules near stacked capacitors.** Metal3 within 1.34 um of a MIM (capm.11), vias too near the capacitor layer (capm.8) and 0.3 um between wide metal4 plates (met4.5b) were flagged in Magic's full rules. Neighbouring delay capacitors on VSS share one bottom plate, vias keep 1.34 um from every capacitor, and the two rows of the phase cell's capacitors sit 0.1 um further apart.
 - **Second runs placed every device twice.** Magic loaded the .mag left by the previous run and the script drew over it. Each script now deletes its own .mag before it starts.
-- **The extraction counts the dummy's diffusion twice.** Magic gives a device whose source and drain share a net the whole of that net's diffusion as its source, on top of the shares it gives the other fingers. TOP carries about 3.6 fF more junction in simulation than is drawn. It moves offset and spread by under 0.01 mV, so we leave it, on the pessimistic side.
+- **The extraction counts the dummy's diffusion twice.** Magic gives a device whose source and drain share a net the whole of that net's diffusion as its source, on top of the shares it gives the other fingers. TOP carries about 3.6 fF more junction in simulation than is drawn. It moves the sampler's offset and spread by under 0.01 mV, because TOP stays at the input in the frontend_sample bench, but it adds about 0.05 mV to the pedestal spread at ss with MIM low, where the DAC takes TOP from the input to the trip point. We leave it, on the pessimistic side.
 - **Schematic timing now runs faster than drawn.** The schematic carries no wiring, so its slow stages sit on 26 to 30 fF, and at ss_cold DRIVE starts 13.0 ns after the sampling edge instead of 16.3 ns. Every row is judged on the extracted front end.
 
 Comparator
@@ -62,3 +62,6 @@ Whole converter
 - **Device stress of 2.078 V at ff_hot (sequence bench).** VDDA is 1.98 V there, so a device between the rails has no margin left. The main bootstrap's bottom plate dips 0.1 V below ground at turn-on while its ground switch's gate is at VDDA, because the first gate charge flows through that 2/0.5 um switch. The DRIVE and JOIN pfets and several gate devices see edges 40 to 80 mV past the rails. tt and ss_cold give 1.905 and 1.878 V. Three attempts on the bootstrap and node B brought ff_hot to 2.079 V at best, and none was kept (``doc/stress_attempts.rst``). The row stays on the pending list.
 - **Device stress of 2.150 V at ss, -40 C, 1.98 V (sequence bench, schematic).** EN falls late in a conversion at 0.2 V. TOP then floats, and the DAC's return to mid takes it to -0.17 V while JOIN's pfet gate sits at VDDA. No front-end change moved it. The crossing is kept as the row ``device_stress_cold_high_supply`` and stays pending, because the mend lies in how the controller leaves a conversion.
 - **Pedestal measurement refused its own ff_hot record.** The DAC-reach check allowed no reach above 1.0001, but in the pedestal bench at ff_hot a step away from the comparator's pair reached 1.001 and a step into it 0.973, because the pair's gate charge on TOP rises as it turns on. The bound is now 1.01, which still refuses a doubled or reversed step.
+- **Pedestal spread of 0.509 mV at ss, 1.62 V, -40 C with resistors and MIM low.** The bow comes from charge on TOP that does not scale with the input, and MIM low shrinks the DAC from 3.54 to 2.03 pF, so the same charge weighs 1.74 times as much as at ss_cold. With only the DAC's unit MIM widened to the high corner's value (3.46 fF) the crossing gives 0.306 mV, against 0.290 mV at ss_cold (pedestal bench, front end extracted). The front end's own error just before the comparator joins spreads by 0.05 mV, and the rest of the bow is made while the DAC takes TOP from the input to the trip point. We counted the charge that each group of devices on TOP gives up over that move. After a linear fit, the dummy switch accounts for 0.25 mV of the bow, the node-B network behind the front end's join switches for 0.19 mV and the comparator's join switches for 0.07 mV (0.16, 0.11 and 0.03 mV at ss_cold). Zeroing every diffusion junction on TOP brings the crossing to 0.359 mV, and setting the dummy's source to its drawn share alone brings it to 0.455 mV. The doubled dummy diffusion that the extraction reports (see the front-end layout notes) therefore costs about 0.05 mV here, although it moves the sampler's own figures by under 0.01 mV, because TOP stays at the input in the frontend_sample bench. Copying TOP onto node B during DRIVE made the bow larger (0.653 mV), so node B's lag of 28 to 88 mV is not the cause. In copies of the run netlists, a DAC unit of 1.07 um in place of 1.0 um gives 0.456 mV at the crossing and 0.261 mV at ss_cold (from 0.290 mV).
+
+  The same unit gives 0.274 mV at tt (from 0.306 mV) and 0.184 mV at ff_hot (from 0.212 mV). It adds 11 to 14% to the DAC's capacitance across the corners (12% at nominal MIM), and about the same share to the reference charge per conversion and to the input's settling time constant. The array grows by 14%. The 2.71 pF load of the frontend_sample bench would then have to become 3.05 pF. The plan fixes the unit at 1.0 um, so the change waits for a review of the plan, and the crossing is listed in ``signoff/pending``.

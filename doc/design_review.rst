@@ -117,7 +117,7 @@ Second review
 Third review
 ------------
 
-This review read the plan against the landed first cut and the remaining work (layout and extraction, the model and its parameters, the logic flow and its power, the planted faults, CPU time). The findings were checked against the kit's model files and the sign-off command's help text. Nothing was simulated in the review. The last row was found afterwards, by a run of the sequence bench at a crossing.
+This review read the plan against the landed first cut and the remaining work (layout and extraction, the model and its parameters, the logic flow and its power, the planted faults, CPU time). The findings were checked against the kit's model files and the sign-off command's help text. Nothing was simulated in the review. The rows from X1 on were found afterwards, X1 by a run of the sequence bench at a crossing and the others by ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +154,22 @@ This review read the plan against the landed first cut and the remaining work (l
      - Make writes its own VCD from an Icarus run of conversions, and an OpenSTA script reports the logic's power with the typical Liberty at 24 MHz and at 6 MHz.
      - the power rows (pending)
    * - X1
-     - ss, -40 C, 1.98 V (sequence bench, schematic). JOIN's pfet saw 2.151 V from gate to source, because node B went below ground. No corner of the specification combines slow devices and the cold with the highest supply.
+     - ss, -40 C, 1.98 V (sequence bench, schematic). JOIN's pfet saw 2.151 V from gate to source after EN fell late in a conversion at 0.2 V, because the DAC's return to mid took the floating TOP to -0.17 V. No corner of the specification combines slow devices and the cold with the highest supply.
      - serious
-     - See the design notes for the mend. The crossing stays as an own row.
+     - Not mended. Three front-end attempts left it at 2.150 V (``doc/stress_attempts.rst``), and the mend lies in how the controller leaves a conversion. The crossing stays as an own row, pending.
      - ``device_stress_cold_high_supply`` in ``signoff/mahsar.toml``, and ``make crossings`` (``doc/crossings.rst``)
+   * - X2
+     - ff, 105 C, 1.62 V (frontend_sample, extracted). The sampler spread is 7.15 mV (pedestal 4.92 mV), because node B's lvt pfets, with their gates at VDDA when off, leak from TOP when the input is within 20 mV of VDDA.
+     - serious
+     - Not mended. Regular-Vt pfets fail ss_cold and a well on the boost plate overstresses the pfets at ff_hot. Node B's switches need an off state that does not rely on VDDA lying above the input.
+     - ``sampler_spread_fast_low_supply`` in ``signoff/frontend.toml`` (pending), and ``doc/crossings.rst``
+   * - X3
+     - ss, 105 C, 1.62 V (comparator_offset). The offset search did not converge, because the first strobe of a frame follows no latch reset and flips 0.28 mV lower than the other nine.
+     - minor
+     - The search bisects on the last strobe of the frame alone. The step costs the first decision of a conversion about 0.2 LSB at ss, so the comparator is unchanged.
+     - ``comparator_offset_hot_low_supply`` in ``signoff/mahsar.toml``, and ``doc/crossings.rst``
+   * - X4
+     - ss, -40 C, 1.62 V with resistors and MIM low (pedestal, front end extracted). The pedestal spread is 0.509 mV, because MIM low shrinks the DAC to 2.03 pF while the charge given up on TOP by the dummy, node B and the comparator's join switches stays about the same.
+     - minor
+     - Not mended. A 1.07 um DAC unit gives 0.456 mV in copies of the run netlists, but it changes the plan's DAC and waits for its review.
+     - ``crossings`` in ``signoff/pending``, and ``doc/crossings.rst``

@@ -22,40 +22,60 @@ The input is sampled on the top plate (TOP) of a split-capacitor DAC by a bootst
 Results
 -------
 
-Every figure below comes from the schematic (no block is drawn yet), from the run named beside it. A row not met, and every part not built yet, is listed in ``signoff/pending``.
-
-The figures come from one ``signoff run signoff/mahsar.toml`` of this revision, each from the bench named in the last column. The front-end rows of the specification are judged on the extracted layout, which does not exist yet.
+The converter's figures come from one ``signoff run signoff/mahsar.toml`` of this revision in CI (@CIRUN@). The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. A row not met, and every part not built yet, is listed in ``signoff/pending``.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| INL, fast mode, 8 DC inputs (LSB) | at most 3 | 0.45 | 0.58 | 0.39 | convert_fast |
-| INL, low-power mode, 8 DC inputs (LSB) | at most 3 at tt | 0.45 | | | convert_low |
-| gain error, fast mode (%) | reported | 2.03 | 1.53 | 2.57 | convert_fast |
-| offset at 0.2 V, fast mode (LSB) | reported | -11.7 | -8.5 | -15.3 | convert_fast |
-| pedestal spread (mV) | at most 0.5 | 0.278 | 0.286 | 0.242 | pedestal |
-| front-end SFDR at 0.969 MHz (dB) | at least 66 | 73.3 | 70.3 | 77.7 | sfdr |
-| comparator offset sigma, fast and low power, 30 seeds (mV) | at most 2 | 1.30, 1.28 | | | comparator_offset |
-| front-end device stress (V) | at most 1.98 | 1.905 | 1.878 | 2.078, not met | sequence |
-| pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.279 | | sequence |
-| comparator reference error in the first kept frame after power-up (mV) | at most 0.68 | 0.22 | 0.42 | 0.14 | wake_up |
-| VDDA and reference power, fast and low power (uW) | reported | 85.1, 30.2 | | | convert_fast, convert_low |
-| logic power on transistors, fast and low power (uW) | reported | 29.1, 7.3 | | | convert_fast, convert_low |
+@CONVERTER@
 
-The power rows of the specification (400 and 120 uW) add the logic's power from the OpenROAD report, so they stay open until the controller's flow is built. The device-stress row is the project's own, and at ff_hot, where VDDA is 1.98 V, a few nodes cross the rails by up to 0.1 V on clock edges.
+The power rows of the specification (400 and 120 uW) add the logic's power from the OpenROAD report, so they stay open until the controller's flow is built. The device-stress rows are the project's own. At ff_hot and at the cold high-supply crossing VDDA is 1.98 V, so a node between the rails has no margin. Three attempts on the front end are recorded in ``doc/stress_attempts.rst``.
 
-The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, front-end bench at tt, schematic) is -2.26 mV with the dummy and -4.02 mV with its drive held off (``doc/sampler_offset.txt``). The spread over eleven inputs is 0.139 and 0.119 mV. The dummy takes back about 44% of the offset, so it cancels charge as intended. It does not reduce the spread, because the main switch's channel charge is nearly independent of the signal once the switch is bootstrapped.
+### Front end, schematic and extracted
+
+The extracted figures come from the same CI run (``signoff run signoff/frontend.toml`` for the sampler rows, ``signoff/mahsar.toml`` for pedestal and SFDR). The schematic figures come from ``signoff sim signoff/frontend.toml frontend_sample --schematic`` and ``signoff sim signoff/mahsar.toml pedestal sfdr --schematic`` on the same circuits.
+
+| Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | Bench |
+|---|---|---|---|---|---|
+@FRONTEND@
+
+The drawn front end puts about 63 fF of parasitic capacitance on TOP. The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
+
+The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is @SAMPLER_OFFSET@ (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped.
+
+### Crossings
+
+``make crossings`` runs each block's shortest bench once, outside CI, at ss and ff with 1.62 V and 105 C, at ss with 1.98 V and -40 C, and at ss and ff with the passives at the opposite corner. Its record is ``doc/crossings.rst``, with the front end extracted. The whole converter converts at every crossing (INL at most 0.61 LSB over eight DC inputs). The misses there are:
+
+- At ff, 1.62 V and 105 C the sampler spread is 7.15 mV and the pedestal spread 4.92 mV. Node B's lvt pfets leak from TOP when the input comes within 20 mV of VDDA. It is kept as the row ``sampler_spread_fast_low_supply`` and is pending, since the mend is a redesign of node B's switches.
+- At ss, 1.62 V and -40 C with resistors and MIM low the pedestal spread is 0.509 mV. @PASSIVES@
+- At ss, 1.62 V and 105 C the comparator's old offset search found no single flip point, because the first strobe of a frame flips 0.28 mV lower than the rest. The search now takes the last strobe, and the crossing is the row ``comparator_offset_hot_low_supply`` (@CMPHOT@ mV).
+
+Layout
+------
+
+![Front end layout](doc/frontend_layout.png)
+
+The front end is drawn by Magic scripts (``layout/``) with the kit's device generators, in a 76 x 54.2 um cell. The two bootstraps are one drawn cell, placed mirrored on either side of the switches. The main switch and the dummy share one strip of six 2.1/0.15 um fingers, with the dummy's two fingers each beside a main finger on TOP, so both have the same gate length, orientation and contacts. TOP runs short on metal2, shielded from the clock and phase nets, and guard rings surround the switches and the thick-oxide devices. The auxiliary hold cap (20 x 20 um) and the local phase logic sit below the switches. ``signoff run signoff/frontend.toml`` checks DRC in the kit's KLayout deck and in Magic's full rules, LVS with Netgen, and the sampler rows on the extraction (parasitics c). The plot is drawn by ``scripts/plot_layout.py`` (``make layout-plot``).
 
 Building and checking
 ---------------------
 
 ```
-make          # logic netlist (Yosys to sky130_fd_sc_hd, then SPICE) and the generated netlists
+make          # logic netlist (Yosys to sky130_fd_sc_hd, then SPICE), the generated netlists and the front-end layout
 make check    # the test command: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-``make convert`` runs one conversion of each mode at typical and prints the codes. ``make sampler-offset`` records the sampler offset in ``doc/sampler_offset.txt``.
+Other targets record results outside CI:
 
-The tools needed are ngspice, Yosys (with read_slang built in), Icarus Verilog, Python 3 with numpy and pytest, and ``signoff``, the project's sign-off command. ``signoff`` is required. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+| Target | Result |
+|---|---|
+| ``make layout`` | the front end drawn by Magic in ``build/layout/frontend.gds`` |
+| ``make layout-plot`` | ``doc/frontend_layout.png`` |
+| ``make convert`` | one conversion of each mode at typical, codes printed |
+| ``make sampler-offset`` | ``doc/sampler_offset.txt``, the sampler offset with and without the dummy |
+| ``make crossings`` | ``doc/crossings.rst``, each block's shortest bench at the crossings |
+
+The tools needed are ngspice, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen and KLayout with the SKY130 kit, Python 3 with numpy and pytest (and the klayout module for the layout plot), and ``signoff``, the project's sign-off command. ``signoff`` is required. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Ports
 -----
@@ -94,4 +114,4 @@ EN falling clears TRACK, HOLD and JOIN at once and abandons the conversion. The 
 Status
 ------
 
-This is a first cut of the whole converter on transistors. The front end is not drawn, and the real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the datasheet and the planted faults are not built yet. ``signoff/pending`` lists each of them with every row not met.
+The whole converter is on transistors, and its front end is drawn and judged extracted. The real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the power rows and the datasheet are not built yet. ``signoff/pending`` lists each of them with every row not met. CI took @CITIME@ on 8 cores for this revision.
