@@ -22,11 +22,22 @@ The input is sampled on the top plate (TOP) of a split-capacitor DAC by a bootst
 Results
 -------
 
-The converter's figures come from one ``signoff run signoff/mahsar.toml`` of this revision in CI (@CIRUN@). The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. A row not met, and every part not built yet, is listed in ``signoff/pending``.
+The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit 3c55ef3 in a clean clone (1958 s). Later commits change only documents and the pending list. The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met, and every part not built yet, is listed in ``signoff/pending``.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-@CONVERTER@
+| INL, fast mode, 8 DC inputs (LSB) | at most 3 | 0.46 | 0.42 | 0.42 | convert_fast |
+| INL, low-power mode, 8 DC inputs (LSB) | at most 3 at tt | 0.46 | | | convert_low |
+| gain error, fast mode (%) | reported | 2.59 | 2.02 | 3.37 | convert_fast |
+| offset at 0.2 V, fast mode (LSB) | reported | -14.3 | -11.0 | -19.1 | convert_fast |
+| comparator offset sigma, fast and low power, 30 seeds (mV) | at most 2 | 1.30, 1.27 | | | comparator_offset |
+| comparator flip point at ss, 1.62 V, 105 C, nominal (mV) | within 0.68 | | 0.29 (105 C) | | comparator_offset |
+| front-end device stress (V) | at most 1.98 | 1.879 | 1.851 | 2.070, not met | sequence |
+| front-end device stress at ss, -40 C, 1.98 V (V) | at most 1.98 | | 2.152, not met | | sequence |
+| pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.388 | | sequence |
+| comparator reference error in the first kept frame after power-up (mV) | at most 0.68 | 0.22 | 0.42 | 0.14 | wake_up |
+| VDDA and reference power, fast and low power (uW) | reported | 85.7, 30.3 | | | convert_fast, convert_low |
+| logic power on transistors, fast and low power (uW) | reported | 29.4, 7.3 | | | convert_fast, convert_low |
 
 The power rows of the specification (400 and 120 uW) add the logic's power from the OpenROAD report, so they stay open until the controller's flow is built. The device-stress rows are the project's own. At ff_hot and at the cold high-supply crossing VDDA is 1.98 V, so a node between the rails has no margin. Three attempts on the front end are recorded in ``doc/stress_attempts.rst``.
 
@@ -36,19 +47,24 @@ The extracted figures come from the same CI run (``signoff run signoff/frontend.
 
 | Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | Bench |
 |---|---|---|---|---|---|
-@FRONTEND@
+| sampler spread (mV) | at most 0.5 | 0.173 / 0.105 | 0.203 / 0.206 | 0.167 / 0.204 | frontend_sample |
+| sampler offset (mV) | at least -4 | -1.57 / -2.02 | -1.14 / -1.37 | -2.17 / -2.89 | frontend_sample |
+| sampler spread at 1.62 V (mV) | at most 0.5 at ff_hot | | | 3.87 / 7.15, not met | frontend_sample |
+| pedestal spread (mV) | at most 0.5 | 0.344 / 0.306 | 0.316 / 0.290 | 0.252 / 0.212 | pedestal |
+| front-end SFDR at 0.969 MHz (dB) | at least 66 | 72.14 / 72.32 | 70.75 / 69.14 | 75.46 / 76.54 | sfdr |
+| TOP parasitic capacitance (fF) | reported | 29.3 / 63.7 | 29.6 / 63.4 | 28.6 / 61.8 | frontend_sample |
 
-The drawn front end puts about 63 fF of parasitic capacitance on TOP. The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
+The drawn front end puts 62 to 64 fF of parasitic capacitance on TOP, against 29 fF in the schematic, which raises the gain error. The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
 
-The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is @SAMPLER_OFFSET@ (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped.
+The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -2.02 mV with the dummy and -4.39 mV with its drive held off, with spreads of 0.105 and 0.106 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped.
 
 ### Crossings
 
 ``make crossings`` runs each block's shortest bench once, outside CI, at ss and ff with 1.62 V and 105 C, at ss with 1.98 V and -40 C, and at ss and ff with the passives at the opposite corner. Its record is ``doc/crossings.rst``, with the front end extracted. The whole converter converts at every crossing (INL at most 0.61 LSB over eight DC inputs). The misses there are:
 
 - At ff, 1.62 V and 105 C the sampler spread is 7.15 mV and the pedestal spread 4.92 mV. Node B's lvt pfets leak from TOP when the input comes within 20 mV of VDDA. It is kept as the row ``sampler_spread_fast_low_supply`` and is pending, since the mend is a redesign of node B's switches.
-- At ss, 1.62 V and -40 C with resistors and MIM low the pedestal spread is 0.509 mV. @PASSIVES@
-- At ss, 1.62 V and 105 C the comparator's old offset search found no single flip point, because the first strobe of a frame flips 0.28 mV lower than the rest. The search now takes the last strobe, and the crossing is the row ``comparator_offset_hot_low_supply`` (@CMPHOT@ mV).
+- At ss, 1.62 V and -40 C with resistors and MIM low the pedestal spread is 0.509 mV, because the DAC shrinks to 2.03 pF while the charge given up on TOP stays about the same. A 1.07 um DAC unit would bring it to 0.456 mV, but that changes the plan's DAC, so the crossing is listed in ``signoff/pending``.
+- At ss, 1.62 V and 105 C the comparator's old offset search found no single flip point, because the first strobe of a frame flips 0.28 mV lower than the rest. The search now takes the last strobe, and the crossing is the row ``comparator_offset_hot_low_supply`` (0.29 mV).
 
 Layout
 ------
@@ -114,4 +130,4 @@ EN falling clears TRACK, HOLD and JOIN at once and abandons the conversion. The 
 Status
 ------
 
-The whole converter is on transistors, and its front end is drawn and judged extracted. The real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the power rows and the datasheet are not built yet. ``signoff/pending`` lists each of them with every row not met. CI took @CITIME@ on 8 cores for this revision.
+The whole converter is on transistors, and its front end is drawn and judged extracted. The real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the power rows and the datasheet are not built yet. ``signoff/pending`` lists each of them with every row not met. CI took 1958 s (33 minutes) on 8 cores for commit 3c55ef3, against a budget of 60 minutes.
