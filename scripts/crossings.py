@@ -67,6 +67,8 @@ def run(bench, corner, args):
     problems = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ") and "=" not in line]
     if returncode != 0 and not problems:
         problems.append(f"signoff sim exited with {returncode}")
+    if returncode == 0:
+        problems += [f"no figure {name} in the run's logs" for name in BENCHES[bench][1] if name not in figures]
     return {"bench": bench, "corner": corner, "folder": folder, "figures": figures, "rows": rows,
             "problems": problems, "revision": revision}
 
@@ -145,7 +147,7 @@ def write_doc(path, corners, results, benches, args):
         for corner in corners:
             result = results[(bench, corner["name"])]
             figures = result["figures"]
-            lines.append([corner["name"]] + [number(figures.get(name, "")) for name in names])
+            lines.append([corner["name"]] + [number(figures.get(name, "missing")) for name in names])
             verdicts = [f"``{row}`` {verdict}" for row, verdict in result["rows"]] + result["problems"]
             notes.append(f"- {corner['name']} (revision {result['revision']}, ``{result['folder']}``): "
                          + ("; ".join(verdicts) if verdicts else "no row"))
