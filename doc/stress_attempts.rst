@@ -13,7 +13,7 @@ We read the worst pair and its time in the stress measure's record of each run. 
 
 At ss, -40 C and 1.98 V the worst pair is JOIN's pfet, gate to source, at 2.150 V. It comes after EN falls late in a conversion at 0.2 V. The front end is then off and TOP floats, and when the DAC returns to mid TOP falls to -0.17 V while JOIN's gate sits at VDDA.
 
-On the extracted front end (``signoff run signoff/mahsar.toml`` in the CI run of commit 3c55ef3) the row gives 1.879, 1.851 and 2.070 V at tt, ss_cold and ff_hot. The worst pair at ff_hot is the main bootstrap's ground switch from gate to drain, as its bottom plate dips below ground. At the cold high-supply crossing it is 2.152 V, on JOIN's pfet between TOP and its well at VDDA.
+On the extracted front end (``signoff run signoff/mahsar.toml`` in the CI runs of commits 3c55ef3 and 4610772, which agree) the row gives 1.879, 1.851 and 2.070 V at tt, ss_cold and ff_hot. The worst pair at ff_hot is the main bootstrap's ground switch from gate to drain, as its bottom plate dips below ground. At the cold high-supply crossing it is 2.152 V, on JOIN's pfet between TOP and its well at VDDA.
 
 Attempts
 --------

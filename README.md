@@ -22,7 +22,7 @@ The input is sampled on the top plate (TOP) of a split-capacitor DAC by a bootst
 Results
 -------
 
-The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit 3c55ef3 in a clean clone (1958 s). Later commits change only documents and the pending list. The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met, and every part not built yet, is listed in ``signoff/pending``.
+The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit 4610772 in a clean clone (2263 s). An earlier run of commit 3c55ef3 gave the same figures in 1958 s. Later commits change only documents. The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met, and every part not built yet, is listed in ``signoff/pending``.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -130,4 +130,4 @@ EN falling clears TRACK, HOLD and JOIN at once and abandons the conversion. The 
 Status
 ------
 
-The whole converter is on transistors, and its front end is drawn and judged extracted. The real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the power rows and the datasheet are not built yet. ``signoff/pending`` lists each of them with every row not met. CI took 1958 s (33 minutes) on 8 cores for commit 3c55ef3, against a budget of 60 minutes.
+The whole converter is on transistors, and its front end is drawn and judged extracted. The real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the power rows and the datasheet are not built yet. ``signoff/pending`` lists each of them with every row not met. CI took 2263 s (38 minutes) on 8 cores for commit 4610772, and 1958 s for commit 3c55ef3, against a budget of 60 minutes.
