@@ -7,9 +7,9 @@ export TMPDIR := /tmp
 LOGIC := build/logic/sar_logic.spice
 GENERATED := cells/cdac.spice benches/sfdr_stimulus.inc benches/sequence_saves.inc
 
-.PHONY: all logic generated layout layout-plot convert check test sampler-offset clean
+.PHONY: all logic generated layout layout-plot flow convert check test sampler-offset clean
 
-all: logic generated layout
+all: logic generated layout flow
 
 # LOGIC
 logic: $(LOGIC)
@@ -20,6 +20,24 @@ build/logic/sar_logic.json: rtl/sar_logic.sv scripts/synth_logic.tcl
 
 $(LOGIC): build/logic/sar_logic.json scripts/logic_to_spice.py
 	$(PYTHON) scripts/logic_to_spice.py build/logic/sar_logic.json $@
+
+# LOGIC FLOW AND ITS POWER
+# The stock OpenROAD flow routes the controller, then an Icarus run of the routed netlist gives
+# OpenSTA the activity for its power report at 24 MHz and at 6 MHz.
+FLOW_RESULTS := build/flow/results/sky130hd/sar_logic/base
+FLOW_SOURCES := rtl/sar_logic.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl scripts/flow.sh
+POWER_SOURCES := flow/power_tb.sv flow/power.tcl model/mahsar_model.sv benches/model_ideal.params \
+  scripts/logic_power.sh meas/flow.py
+
+flow: $(FLOW_RESULTS)/6_final.odb build/flow/power_fast.rpt build/flow/power_low.rpt
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
+	mkdir -p build/flow
+	scripts/flow.sh > build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log; exit 1; }
+	test -s $@
+
+build/flow/power_fast.rpt build/flow/power_low.rpt &: $(FLOW_RESULTS)/6_final.odb $(POWER_SOURCES)
+	scripts/logic_power.sh
 
 # FRONT-END LAYOUT
 # Magic runs each script in build/layout, where it writes the .mag and .gds files. Every script
