@@ -7,7 +7,8 @@ export TMPDIR := /tmp
 LOGIC := build/logic/sar_logic.spice
 GENERATED := cells/cdac.spice benches/sfdr_stimulus.inc benches/sequence_saves.inc
 
-.PHONY: all logic generated layout layout-plot flow convert check test sampler-offset clean
+.PHONY: all logic generated layout layout-plot flow convert check test sampler-offset sampler-mismatch \
+  datasheet-plots clean
 
 all: logic generated layout flow
 
@@ -97,6 +98,20 @@ sampler-offset: all
 	  grep -E "^(offset_mv|spread_mv|nodummy_offset_mv|nodummy_spread_mv) = " \
 	    build/sampler_offset/spec/frontend_sample/tt/run.log; } > doc/sampler_offset.txt
 	cat doc/sampler_offset.txt
+
+# SAMPLER MISMATCH
+# 30 fixed seeds of frontend_sample at tt on the extracted front end, written to doc/
+sampler-mismatch: all
+	$(SIGNOFF) sim benches/sampler_mismatch.toml frontend_sample --corner tt --samples 30 -j 2 --out build/sampler_mismatch
+	$(PYTHON) scripts/sampler_mismatch.py build/sampler_mismatch/spec/frontend_sample doc/sampler_mismatch.txt
+
+# DATASHEET PLOTS
+# Drawn from a sign-off run's folder with matplotlib; committed, so made on request
+DATASHEET_RUN ?= build/signoff/mahsar
+DATASHEET_LABEL ?= $(DATASHEET_RUN)
+
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUN) doc --label "$(DATASHEET_LABEL)"
 
 # CROSSINGS
 # Each block's shortest bench at the crossings in benches/crossings.toml, outside CI, written to
