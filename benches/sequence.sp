@@ -1,4 +1,4 @@
-sequence: front-end device voltages and switch settling over conversions at 1.6 V, 0.2 V then 1.6 V, and EN falling late in a conversion
+sequence: front-end device voltages and switch settling over conversions at 0.2 V, 0.2 V, 1.6 V, 1.6 V and 0.2 V, and EN falling late in a conversion
 .include cells/frontend.spice
 .include cells/bootstrap.spice
 .include cells/cdac.spice
@@ -15,10 +15,10 @@ VEN enable_source 0 PWL(0 0 {3.2*tclk} 0 {3.2*tclk+0.2n} {vdd} {75.7*tclk} {vdd}
 XENBUF enable_source 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
 * INPUT
-* 1.6 V in frames 0 and 1, 0.2 V in frame 2, 1.6 V in frame 3, 0.2 V in frame 4
-VIN vsource 0 PWL(0 1.6
-+ {35.5*tclk} 1.6 {35.5*tclk+5n} 0.2
-+ {47.5*tclk} 0.2 {47.5*tclk+5n} 1.6
+* 0.2 V in frames 0 and 1, 1.6 V in frames 2 and 3, 0.2 V in frame 4, so each end of the range
+* follows itself and the other end. A low input after a low code is the worst DAC return to mid.
+VIN vsource 0 PWL(0 0.2
++ {35.5*tclk} 0.2 {35.5*tclk+5n} 1.6
 + {59.5*tclk} 1.6 {59.5*tclk+5n} 0.2)
 RIN vsource vin {rin}
 

@@ -47,10 +47,37 @@ Each attempt was a variant of ``cells/bootstrap.spice`` or ``cells/frontend.spic
 
 Attempts 1 and 2 removed most of the bottom plate's dip, and the worst pair then moved to the edge overshoot of HOLD and JOIN, which no change in the bootstrap touches. Attempt 3 made node B's release faster and worse. The cold high-supply figure did not move in any attempt, because it comes from the controller and not from the front end.
 
+Attempt 4, in the controller
+----------------------------
+
+We tried a park in ``rtl/sar_logic.sv``: after EN falls the DAC holds its code while TOP floats, TRACK is turned back on two edges later, and the DAC returns to mid only while the main switch holds TOP on the input. The park lasted through the wake frame, so the comparator's inputs stayed on VTRIP while its bias started (``wake_up`` gave 0.22, 0.42 and 0.15 mV at tt, ss_cold and ff_hot with the bench's TRACK drive changed to match). The sequence bench (``signoff sim``, front end extracted) then gave 2.145 V at ss, -40 C, 1.98 V and 2.132 V at ff_hot, worse than before at ff_hot. The park was not kept.
+
+The runs showed why. TOP fell to -0.165 V (ss, 1.98 V, -40 C) and -0.152 V (ff_hot) while the main switch was on and the input sat at 0.2 V, so holding TOP on the input does not help. The return to mid moves every switching half-bit at once with the edges of the logic's buffers (about 0.3 ns), and the halves that hold their reference cannot hold their plates against that edge, so TOP and the holding plates are pulled down together and TOP swings about 1.6 times its final step before the holding drivers restore it within about 2 ns. The 100 ohm source cannot supply that charge in time either. We checked this on the DAC alone, with TOP floating at 0.9 V and every DACN input rising at once (ss, -40 C, 1.98 V, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - DACN edge
+     - TOP minimum (V)
+   * - kit buffer (buf_2)
+     - -0.214
+   * - 0.3 ns ramp
+     - -0.230
+   * - 2 ns ramp
+     - -0.051
+   * - 4 ns ramp
+     - 0.058
+   * - 6 ns ramp
+     - 0.115
+
+TOP ends at 0.203 V in every case. The same return happens at the start of every frame, so a low input after a low code gives the same dip in normal operation. The sequence bench's inputs are now 0.2, 0.2, 1.6, 1.6 and 0.2 V, so each end of the range follows itself and the other end at the same length of run. With the committed controller it gives 1.916 V at tt (from 1.879 V), 1.851 V at ss_cold and 2.151 V at ss, -40 C, 1.98 V (``signoff sim``, front end extracted), and the worst pair at tt is now JOIN's pfet as TOP dips at a frame start.
+
+The mend lies in the DAC: its bottom-plate drivers need gate edges of about 4 ns, slow against the holding drivers' time constant, which leaves over 10 ns of the half cycle for settling. It changes every bench that runs the DAC and has not been built.
+
 Where the mend lies
 -------------------
 
 - At ff_hot the phase nets' overshoot must shrink to a few tens of millivolts. Slower phase edges in the local phase logic would do that, but they take time from the sampling window at ss_cold, so the change needs the sampling budget reworked with it. It has not been simulated.
-- At the cold high-supply crossing the controller must not move the DAC while TOP floats. Holding the last code while EN is low would leave TOP where the conversion left it, but the DAC outputs must still be defined after reset for the logic's reset test. The change belongs with the controller's own bench, and it has not been simulated either.
+- At the cold high-supply crossing, and at ff_hot once a low input follows a low code, the DAC's return to mid must not pull TOP below ground. Slower gate edges on the bottom-plate drivers (attempt 4) are the mend. They have not been built.
 
 Both rows stay in ``signoff/pending`` with these figures until that work is done.
