@@ -8,7 +8,7 @@ LOGIC := build/logic/sar_logic.spice
 GENERATED := cells/cdac.spice benches/sfdr_stimulus.inc benches/sequence_saves.inc
 
 .PHONY: all logic generated layout layout-plot flow convert check test sampler-offset sampler-mismatch \
-  datasheet-plots clean
+  datasheet-plots model-fault clean
 
 all: logic generated layout flow
 
@@ -112,6 +112,37 @@ DATASHEET_LABEL ?= $(DATASHEET_RUN)
 
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET_RUN) doc --label "$(DATASHEET_LABEL)"
+
+# MODEL FIGURES UNDER THE PLANTED DAC FAULT
+# The model bench at tt on this tree and on a copy with the DAC fault's patch, written to
+# doc/model_fault.txt. Both runs go in parallel, about an hour of CPU in all.
+MODEL_FAULT := heavy_dac_bit
+MODEL_FAULT_DIR := build/model_fault
+MODEL_FAULT_FIGURES := sndr_db code_diff_lsb reach mismatch_p5 mismatch_n5 mismatch_p8 pedestal_v pedestal_gain
+
+model-fault: all
+	rm -rf $(MODEL_FAULT_DIR)
+	mkdir -p $(MODEL_FAULT_DIR)/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(MODEL_FAULT_DIR)/tree
+	cp -r build/layout build/logic $(MODEL_FAULT_DIR)/tree/build/
+	cd $(MODEL_FAULT_DIR)/tree && patch -p1 < tests/faults/$(MODEL_FAULT).patch && $(MAKE) generated
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_FAULT_DIR)/clean > $(MODEL_FAULT_DIR)/clean.log 2>&1 & \
+	clean=$$!; \
+	(cd $(MODEL_FAULT_DIR)/tree && $(SIGNOFF) sim $(abspath $(CONFIG)) model --corner tt -j 1 \
+	  --out $(abspath $(MODEL_FAULT_DIR))/fault) > $(MODEL_FAULT_DIR)/fault.log 2>&1; \
+	fault=$$?; wait $$clean; test $$? -eq 0 && test $$fault -eq 0
+	@set -e; \
+	clean=$(MODEL_FAULT_DIR)/clean/spec/model/tt/command.log; \
+	fault=$(MODEL_FAULT_DIR)/fault/spec/model/tt/command.log; \
+	{ echo "Written by make model-fault from the model bench at tt (front end extracted), without and with tests/faults/$(MODEL_FAULT).patch."; \
+	  echo "figure clean $(MODEL_FAULT)"; \
+	  for name in $(MODEL_FAULT_FIGURES); do \
+	    before=$$(sed -n "s/^$$name = //p" $$clean); after=$$(sed -n "s/^$$name = //p" $$fault); \
+	    if [ -z "$$before" ] || [ -z "$$after" ]; then echo "model-fault: $$name is missing" >&2; exit 1; fi; \
+	    echo "$$name $$before $$after"; \
+	  done; } > doc/model_fault.txt.new
+	mv doc/model_fault.txt.new doc/model_fault.txt
+	cat doc/model_fault.txt
 
 # CROSSINGS
 # Each block's shortest bench at the crossings in benches/crossings.toml, outside CI, written to
