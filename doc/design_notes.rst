@@ -54,6 +54,11 @@ SAR controller
 - **Vector ports split into escaped names.** ``splitnets -ports`` broke the gate netlist's ports. Plain ``splitnets`` is used, and the SPICE writer expands the bits itself.
 - **Unused tie-cell pin.** The writer refused a ``conb_1`` with its LO pin unused. An unused tie pin now gets a node of its own.
 
+- **Stock clock tree drew half of the routed controller's power.** The first routed controller drew 138 uW at 24 MHz in OpenSTA's report (typical Liberty, routed parasitics, VCD of 40 conversions), because the stock tree builder used clkbuf_16 for all nine buffers and a dummy load for about 50 sinks. The tree is now limited to clkbuf_2 and clkbuf_4 without dummy loads (``flow/config.mk``), which brought the report to about 105 uW.
+- **Port buffers were delay cells.** The stock port buffering put clkdlybuf4s15_1 on all 37 ports, so every DAC and switch control left through a delay cell. The flow now buffers ports with buf_2.
+- **Logic power above its budget line.** The routed controller draws 99.4 uW in fast mode and 24.8 uW in low-power mode in OpenSTA's report at typical, against 60 and 15 uW in the plan's budget. The 46 flops take about 50 uW, most of it the internal power of their clock pins, so only clock gating in the RTL would cut it. The same cells drew 29.4 uW on transistors in convert_fast at tt, and a routed netlist typed out as SPICE drew 53.1 uW against 105 uW in OpenSTA, so the report is pessimistic by about two. The power rows hold with that figure, so the RTL was left alone.
+- **Routed netlist in the transistor decks.** The flow's own synthesis maps every falling-edge flop to dfxtp_1 behind an inverter and adds port buffers and a clock tree, so the routed netlist has 245 cells and 2,326 transistors against 171 and 1,979 in ``build/logic/sar_logic.spice``. A convert_fast run at tt with the routed netlist took 41.4 CPU minutes against 25.4, with codes within one LSB (run on a working copy of the controller). The transistor decks keep the synthesised netlist, because every bench with the logic on transistors would grow alike.
+
 Whole converter
 ---------------
 
@@ -61,8 +66,23 @@ Whole converter
 - **Input switch judged against a step it cannot see.** The settling measure first took every pass switch's residue at the end of its window, including a full-scale input step that lands on the main switch just before sampling. The main switch then lagged by 1.54 mV (sequence bench, tt). That is the 100 ohm source and the DAC together, and a half-LSB row cannot hold a step of 1.4 V in one cycle. The row now judges the input switch only for frames whose input lies within 16 LSB of the trip point. The far-step lag is printed as ``settle_input_switch_far_mv``.
 - **Device stress of 2.078 V at ff_hot (sequence bench).** VDDA is 1.98 V there, so a device between the rails has no margin left. The main bootstrap's bottom plate dips 0.1 V below ground at turn-on while its ground switch's gate is at VDDA, because the first gate charge flows through that 2/0.5 um switch. The DRIVE and JOIN pfets and several gate devices see edges 40 to 80 mV past the rails. tt and ss_cold give 1.905 and 1.878 V. Three attempts on the bootstrap and node B brought ff_hot to 2.079 V at best, and none was kept (``doc/stress_attempts.rst``). The row stays on the pending list.
 - **Device stress of 2.150 V at ss, -40 C, 1.98 V (sequence bench, schematic).** EN falls late in a conversion at 0.2 V. TOP then floats, and the DAC's return to mid takes it to -0.17 V while JOIN's pfet gate sits at VDDA. No front-end change moved it. The crossing is kept as the row ``device_stress_cold_high_supply`` and stays pending, because the mend lies in how the controller leaves a conversion.
-- **TOP below ground at the DAC's return to mid (sequence bench, ss, -40 C, 1.98 V and ff_hot).** A park in the controller held the DAC while TOP floated after EN fell and returned it to mid only with the main switch on. TOP still fell to -0.165 V at ss, -40 C, 1.98 V and to -0.152 V at ff_hot with the input at 0.2 V, so the device stress stayed at 2.145 V and rose to 2.132 V at ff_hot. The return moves every switching half-bit with the buffers' 0.3 ns edges, and the halves that hold their reference cannot hold their plates against that edge, so TOP swings about 1.6 times its final step for a nanosecond or two. The DAC alone with a floating TOP gives -0.214 V with buffer edges and +0.058 V with a 4 ns ramp on every DACN input. The park was not kept. The same dip comes at every frame start with a low input after a low code, which the sequence bench did not convert, so its inputs are now 0.2, 0.2, 1.6, 1.6 and 0.2 V (tt 1.916 V, from 1.879 V). The mend is slower gate edges on the bottom-plate drivers, and it is not built (``doc/stress_attempts.rst``).
+- **TOP below ground at the DAC's return to mid (sequence bench, ss, -40 C, 1.98 V and ff_hot).** A park in the controller held the DAC while TOP floated after EN fell and returned it to mid only with the main switch on. TOP still fell to -0.165 V at ss, -40 C, 1.98 V and to -0.152 V at ff_hot with the input at 0.2 V, so the device stress stayed at 2.145 V and rose to 2.132 V at ff_hot. The return moves every switching half-bit with the buffers' 0.3 ns edges, and the halves that hold their reference cannot hold their plates against that edge, so TOP swings about 1.6 times its final step for a nanosecond or two. The DAC alone with a floating TOP gives -0.214 V with buffer edges and +0.058 V with a 4 ns ramp on every DACN input. The park was not kept. The same dip comes at every frame start with a low input after a low code, which the sequence bench did not convert, so its inputs are now 0.2, 0.2, 1.6, 1.6 and 0.2 V (tt 1.916 V, from 1.879 V). The bottom-plate drivers are now four times wider, so a holding half keeps its plate, and the floating return after EN falls stays above 0.16 V. With the switch on, the charge must come through the 100 ohm source, and the input pin itself falls to 7 mV, so TOP still reaches -0.168 V at ss, -40 C, 1.98 V and -0.128 V at ff_hot (2.148 and 2.108 V of device stress, sequence bench, front end extracted). That dip would go if the DAC returned to mid while TOP floats, before TRACK, which changes the frame and is not built (``doc/stress_attempts.rst``).
 - **Pedestal measurement refused its own ff_hot record.** The DAC-reach check allowed no reach above 1.0001, but in the pedestal bench at ff_hot a step away from the comparator's pair reached 1.001 and a step into it 0.973, because the pair's gate charge on TOP rises as it turns on. The bound is now 1.01, which still refuses a doubled or reversed step.
 - **Pedestal spread of 0.509 mV at ss, 1.62 V, -40 C with resistors and MIM low.** The bow comes from charge on TOP that does not scale with the input, and MIM low shrinks the DAC from 3.54 to 2.03 pF, so the same charge weighs 1.74 times as much as at ss_cold. With only the DAC's unit MIM widened to the high corner's value (3.46 fF) the crossing gives 0.306 mV, against 0.290 mV at ss_cold (pedestal bench, front end extracted). The front end's own error just before the comparator joins spreads by 0.05 mV, and the rest of the bow is made while the DAC takes TOP from the input to the trip point. We counted the charge that each group of devices on TOP gives up over that move. After a linear fit, the dummy switch accounts for 0.25 mV of the bow, the node-B network behind the front end's join switches for 0.19 mV and the comparator's join switches for 0.07 mV (0.16, 0.11 and 0.03 mV at ss_cold). Zeroing every diffusion junction on TOP brings the crossing to 0.359 mV, and setting the dummy's source to its drawn share alone brings it to 0.455 mV. The doubled dummy diffusion that the extraction reports (see the front-end layout notes) therefore costs about 0.05 mV here, although it moves the sampler's own figures by under 0.01 mV, because TOP stays at the input in the frontend_sample bench. Copying TOP onto node B during DRIVE made the bow larger (0.653 mV), so node B's lag of 28 to 88 mV is not the cause. In copies of the run netlists, a DAC unit of 1.07 um in place of 1.0 um gives 0.456 mV at the crossing and 0.261 mV at ss_cold (from 0.290 mV).
 
   The same unit gives 0.274 mV at tt (from 0.306 mV) and 0.184 mV at ff_hot (from 0.212 mV). It adds 11 to 14% to the DAC's capacitance across the corners (12% at nominal MIM), and about the same share to the reference charge per conversion and to the input's settling time constant. The array grows by 14%. The 2.71 pF load of the frontend_sample bench would then have to become 3.05 pF. The plan fixes the unit at 1.0 um, so the change waits for a review of the plan, and the crossing is listed in ``signoff/pending``.
+
+Model
+-----
+
+- **The front end's gain.** The pedestal fit of the model bench (tt, front end extracted) gives a linear term of +0.0154 once the DAC's reach of 0.990 is taken out, so the held value follows the input's swing 1.5% high. With the reach it makes the converter's gain error of +2.6% at tt. The model carries it as the linear pedestal term, so its DC codes follow the transistors'.
+- **The DAC's reach from one toggled half.** The pedestal rig gauges the reach by toggling the P half of bit 8 alone. The model needs the reach of the whole array, so the bench scales the toggle by that half's share of the netlist's unit count. The two are equal for the binary array and differ when a unit count is off, which is the planted DAC fault's case.
+- **Mismatch draw under sign-off.** The fixed-seed draw of the DAC's units depends on ngspice's compatibility mode. The sign-off command's init selects ``ngbehavior=hsa``, and a plain ngspice run of the same deck draws other values with the same seed. Both repeat exactly.
+- **Thin agreement at ff_hot.** The model meets model_agreement at 1 LSB at every corner, but at ff_hot it reads one code low at five of the eight inputs, which points to a gain about 0.2% below the transistors' (0.85 LSB at 1.36 V). At tt and ss_cold the differences fall on inputs within 0.3 LSB of a code edge. The cause is not found. The pedestal rig drives TRACK, HOLD and JOIN through buf_4 cells from ideal pulses while the converter drives them from the controller's own cells, so the main switch's turn-off and the linear term may differ. The model's DC comparison also keeps its noise and unit mismatch, which the transient transistor run does not have.
+
+Power
+-----
+
+- **One power run for both modes.** Two runs, each with its own reset, wake frame and discarded frame, cost 32 CPU minutes. The power bench makes one run of 125.5 cycle times in which LP and the clock rate change together at a frame start after four fast frames. The first low-power frame draws 20.47 uW from VDDA against 20.51 uW over all four (tt, extracted front end), so no discarded frame is needed after the change.
+- **Reference power follows the code.** The references draw 14.54, 12.33, 11.70 and 11.69 uW over the four fast frames as the input rises, and the same fall shows in low-power mode, so the bench spreads its four inputs over the range.
+
