@@ -171,7 +171,7 @@ This review read the plan against the landed first cut and the remaining work (l
    * - X4
      - ss, -40 C, 1.62 V with resistors and MIM low (pedestal, front end extracted). The pedestal spread is 0.509 mV, because MIM low shrinks the DAC to 2.03 pF while the charge given up on TOP by the dummy, node B and the comparator's join switches stays about the same.
      - minor
-     - Not mended. A 1.07 um DAC unit gives 0.456 mV in copies of the run netlists, but it changes the plan's DAC and waits for its review.
+     - Not mended. A 1.07 um DAC unit gave 0.456 mV in copies of the run netlists, but it changes the plan's DAC and waits for its review. The four-times DAC drivers of X1 moved the crossing to 0.564 mV.
      - ``crossings`` in ``signoff/pending``, and ``doc/crossings.rst``
    * - X5
      - A low input after a low code (0.2 V twice, sequence bench, ff_hot). The return to mid at the frame start dips TOP to -0.128 V while JOIN's pfet gate sits at VDDA (2.108 V), and the bench never converted two low inputs in a row.

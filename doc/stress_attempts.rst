@@ -93,7 +93,7 @@ Slow gate edges would cost settling at ss_cold, where a current-starved edge is 
      - 0.183
      - 0.203
 
-In the sequence bench (``signoff sim``, front end extracted) the return after EN falls now stays above 0.160 V. The pedestal spread moves from 0.306, 0.290 and 0.212 mV to 0.327, 0.315 and 0.214 mV at tt, ss_cold and ff_hot, and convert_fast at ss_cold keeps 0.42 LSB of INL.
+In the sequence bench (``signoff sim``, front end extracted) the return after EN falls now stays above 0.160 V. The pedestal spread moves from 0.306, 0.290 and 0.212 mV to 0.327, 0.315 and 0.214 mV at tt, ss_cold and ff_hot, and convert_fast at ss_cold keeps 0.42 LSB of INL. At the crossing of ss, 1.62 V and -40 C with the passives low the pedestal spread moves from 0.509 to 0.564 mV (pedestal bench of ``benches/crossings.toml``, front end extracted), further past its limit. We kept the wider drivers, because a return to mid while TOP floats, the mend that remains below, needs them.
 
 The frame start with a low input after a low code still pulls TOP down, because with the main switch on the DAC's charge must come from the input through 100 ohm, and the input pin itself falls to 7 mV. TOP reaches -0.168 V at ss, -40 C, 1.98 V and -0.128 V at ff_hot, which gives 2.148 and 2.108 V of device stress. Returning the DAC to mid at r0 while TOP floats, with tracking from f0 to r1, would remove that dip, since one half cycle of tracking is enough at ss_cold. It changes the frame and every bench that drives the frame's phases itself, and it has not been built.
 
