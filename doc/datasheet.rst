@@ -1,0 +1,320 @@
+mahsar datasheet
+================
+
+mahsar is a 10-bit single-ended SAR ADC IP for SKY130. It converts 0.2 to 1.6 V at 2 MS/s from a 24 MHz clock, or at 0.5 MS/s from a 6 MHz clock in low-power mode, on one 1.62 to 1.98 V supply from -40 to 105 C. It is meant for a processor's on-die power manager, which reads core-rail droop and thermal-diode voltages with it.
+
+The input is sampled on the top plate (TOP) of a 2.71 pF split-capacitor DAC by a bootstrapped nfet_01v8 switch. A half-width dummy switch with source and drain on TOP takes back the main switch's channel charge, with its gate bootstrapped from an auxiliary track-and-hold of the input. The conversion walks TOP back to a 0.9 V trip point set by a resistor divider between the references. A preamp and a StrongARM latch make the decisions, and a controller in sky130_fd_sc_hd cells runs the frame. Offsets are untrimmed.
+
+Block diagram
+-------------
+
+::
+
+              VREFH  VREFL                                VDDA  VDDD  VSS
+                |      |
+   VIN ----> [frontend] ------ TOP -----+------------------+
+              main switch, dummy,       |                  |
+              aux T/H, 2 bootstraps  [cdac]           [comparator] <-- VTRIP <-- [tripref]
+                  ^                  1024 half-units    preamp, StrongARM,       divider
+                  |                     ^               SR latch
+                  | TRACK HOLD JOIN     | DACP/DACN[8:0]   | DECISION
+                  |                     |                  |
+   CLK, EN, LP -> [sar_logic] ----------+------------------+
+                  sky130_fd_sc_hd  -------> DOUT[9:0], VALID
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 16 64
+
+   * - Port
+     - Dir
+     - Level
+     - Function
+   * - VIN
+     - in
+     - 0.2 to 1.6 V
+     - Input. The benches drive it through 100 ohm.
+   * - VREFH, VREFL
+     - in
+     - 1.6 V, 0.2 V
+     - DAC references. The trip-point divider also runs between them.
+   * - CLK
+     - in
+     - VDDD
+     - 24 MHz in fast mode, 6 MHz in low-power mode, 50% duty.
+   * - EN
+     - in
+     - VDDD
+     - Asynchronous. Low holds the controller in reset and turns the preamp bias off.
+   * - LP
+     - in
+     - VDDD
+     - Asynchronous. High selects low-power mode (preamp bias at a quarter) from the next frame.
+   * - DOUT[9:0]
+     - out
+     - VDDD
+     - Last result, straight binary, 0 at VREFL.
+   * - VALID
+     - out
+     - VDDD
+     - High for one CLK cycle with each new result, also when the code repeats.
+   * - VDDA, VDDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - VDDA feeds the analog blocks and VDDD the controller alone. Both must be at the same voltage.
+
+Operation
+---------
+
+A conversion frame is 12 clock cycles in either mode. Cycle k runs from rising edge r(k) to r(k+1), and f(k) is its falling edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Event
+     - Time
+     - Action
+   * - track
+     - r0 to r1
+     - The DAC is at mid and both comparator inputs sit at VTRIP. The main switch and the aux T/H follow VIN.
+   * - sample
+     - r1
+     - The main switch and the aux T/H open. The input is sampled here.
+   * - drive
+     - just after r1
+     - The dummy's bootstrap turns on from the aux hold node.
+   * - join
+     - f1
+     - The dummy's bottom plate leaves the aux hold node and joins TOP. The comparator's TOP-side gate joins TOP.
+   * - decide
+     - r2 to r11
+     - Ten strobes. The StrongARM evaluates while CLK is high.
+   * - update
+     - f2 to f10
+     - The controller takes each decision and switches one half of the next bit.
+   * - result
+     - f11
+     - The last decision is taken, DOUT and VALID update, JOIN opens and the dummy turns off.
+
+EN is synchronised by two flip-flops. A wake frame of 12 cycles follows with no sample, so that the bootstrap capacitors, the preamp bias and VTRIP settle. The next frame converts, but its result is discarded. The first VALID rises on the falling edge after the 38th rising CLK edge that follows EN, which is about 1.6 us at 24 MHz and 6.3 us at 6 MHz. A result follows every 12 cycles after that.
+
+LP is taken at the start of a frame, so the frame in progress always finishes in its own mode. The clock must change rate together with LP. The power bench switches both at a frame boundary without a discarded frame and checks the codes of the frames that follow.
+
+When EN falls the controller stops at once. TRACK, HOLD and JOIN clear, so both switches open and the conversion in progress is abandoned without a VALID. The DAC code is held for at least half a cycle, until the dummy is off, and then returns to mid, and DOUT clears to 0. While EN is low TOP floats and the preamp bias is off.
+
+Electrical characteristics
+--------------------------
+
+Unless a row names another run, each figure comes from the CI run of commit 4610772 (``signoff run signoff/mahsar.toml``), with the front end simulated from its extracted layout and every other block, the controller included, from its schematic. Typical is tt (1.8 V, 25 C). The minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 105 C, resistors and MIM low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 9 9 9 8 27
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench
+   * - Resolution
+     -
+     - 10
+     -
+     - bit
+     -
+   * - LSB at 1.4 V of reference span
+     -
+     - 1.367
+     -
+     - mV
+     -
+   * - Sample rate, fast and low-power mode
+     -
+     - 2, 0.5
+     -
+     - MS/s
+     -
+   * - INL, fast mode, 8 DC inputs, best-fit line
+     - 0.42
+     - 0.46
+     - 0.46
+     - LSB
+     - convert_fast
+   * - INL, low-power mode, 8 DC inputs (tt only)
+     -
+     - 0.46
+     -
+     - LSB
+     - convert_low
+   * - Gain error, fast mode
+     - 2.02
+     - 2.59
+     - 3.37
+     - %
+     - convert_fast
+   * - Offset, fitted code at 0.2 V, fast mode
+     - -19.1
+     - -14.3
+     - -11.0
+     - LSB
+     - convert_fast
+   * - Pedestal spread, 11 DC inputs, offset and gain removed
+     - 0.212
+     - 0.306
+     - 0.306
+     - mV
+     - pedestal
+   * - Sampler offset on the DAC
+     - -3.51
+     - -1.66
+     - -1.03
+     - mV
+     - pedestal
+   * - DAC reach (share of the ideal step at TOP)
+     - 0.9876
+     - 0.9901
+     - 0.9920
+     -
+     - pedestal
+   * - Front-end SFDR, 0.969 MHz, -0.5 dBFS
+     - 69.1
+     - 72.3
+     - 76.5
+     - dB
+     - sfdr
+   * - Comparator offset sigma, 30 seeds, fast and low-power mode (tt)
+     -
+     - 1.30, 1.27
+     -
+     - mV
+     - comparator_offset
+   * - Comparator reference error in the first kept frame after power-up
+     - 0.14
+     - 0.22
+     - 0.42
+     - mV
+     - wake_up
+   * - SNDR on the model, about 1 MHz, -0.5 dBFS
+     -
+     - to be filled from the CI run
+     -
+     - dB
+     - model
+   * - Supply and reference power, fast mode (tt)
+     -
+     - to be filled from the CI run
+     -
+     - uW
+     - power
+   * - Supply and reference power, low-power mode (tt)
+     -
+     - to be filled from the CI run
+     -
+     - uW
+     - power
+
+The gain error is positive because the DAC moves TOP by 2 to 3% less than its ideal step (the pedestal bench fits 0.968 to 0.980), since TOP also carries the switches' and the comparator's capacitance. Each LSB of input then spans slightly more than one code. Offset and gain error are untrimmed and are given as measured, not bounded.
+
+Input range
+-----------
+
+The fitted offset and gain put codes 0 and 1023 a little inside the 0.2 to 1.6 V span. Inputs outside the range below read 0 or 1023. The bounds come from the convert_fast fit on eight inputs from 0.25 to 1.55 V, so they hold to about 2 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest input above code 0 (V)
+     - Highest input below code 1023 (V)
+   * - tt
+     - 0.219
+     - 1.584
+   * - ss_cold
+     - 0.215
+     - 1.587
+   * - ff_hot
+     - 0.225
+     - 1.580
+
+Offset spread from mismatch
+---------------------------
+
+Mismatch moves the converter's offset through the sampler and the comparator. Both are measured at tt over 30 fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Sigma (mV)
+     - Run
+   * - Sampler offset, frontend_sample bench, extracted front end
+     - 0.031
+     - ``make sampler-mismatch``, record in ``doc/sampler_mismatch.txt``
+   * - Comparator, fast and low-power mode, schematic
+     - 1.30, 1.27
+     - comparator_offset, CI run of commit 4610772
+   * - Both, root sum of squares, fast mode
+     - 1.30
+     -
+
+The comparator dominates, at about one LSB of sigma. The sampler's mean offset is -2.03 mV over the seeds, with a worst spread of 0.129 mV. With the dummy's drive held off the mean offset is -4.39 mV, so the dummy takes back about half of the main switch's charge.
+
+Power
+-----
+
+The power rows are judged at tt only. VDDA and the two references are measured on transistors over four kept frames in each mode (the power bench, logic on transistors), and the controller's share comes from OpenSTA's report on its netlist with the typical Liberty at the mode's clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Fast mode (uW)
+     - Low-power mode (uW)
+   * - VDDA (frontend, comparator, DAC drivers)
+     - to be filled from the CI run
+     - to be filled from the CI run
+   * - VREFH and VREFL (DAC and trip-point divider)
+     - to be filled from the CI run
+     - to be filled from the CI run
+   * - Controller (OpenSTA report)
+     - to be filled from the CI run
+     - to be filled from the CI run
+   * - Total (the specification's limits are 400 and 120)
+     - to be filled from the CI run
+     - to be filled from the CI run
+
+For comparison, the convert benches of the CI run of commit 4610772 measured 85.7 uW (fast) and 30.3 uW (low power) of VDDA and reference power over eight frames, and 29.4 and 7.3 uW for the controller on transistors. The trip-point divider alone draws about 6.2 uA between the references.
+
+Plots
+-----
+
+.. figure:: datasheet_transfer.png
+
+   Codes and INL on the eight DC inputs of convert_fast and convert_low at tt, CI run of commit 4610772, extracted front end and schematic elsewhere.
+
+.. figure:: datasheet_pedestal.png
+
+   Pedestal residual against input at each corner, with offset and gain removed, pedestal bench, CI run of commit 4610772, extracted front end.
+
+The model's spectrum (``doc/datasheet_spectrum.png``) is drawn by ``scripts/plot_datasheet.py`` from the model bench's sine record once that bench has run in CI.
+
+Integration
+-----------
+
+- **References.** The benches drive VREFH and VREFL from 10 ohm with 100 pF to VSS at each pin. The DAC draws its switching charge from them at every update, so the decoupling must stay at the pins. A larger source impedance has not been simulated.
+- **Input.** The input is sampled at r1 after one cycle of tracking, which settles a full-scale step to 0.1 LSB through 100 ohm at ss_cold. A source above 100 ohm shortens that margin.
+- **EN.** EN should rise once the supplies and references are up. The wake_up bench raises it 4 us after the supplies and finds the first kept frame's reference within 0.42 mV. The controller already drops the first frame, so every result marked by VALID can be used.
+- **Clock.** The clock needs a 50% duty cycle, because the StrongARM evaluates while CLK is high and the DAC updates on the falling edge. The benches use 0.2 ns edges through 50 ohm. Read DOUT on the rising CLK edge while VALID is high, since both change on the falling edge.
+- **Mode change.** Change LP and the clock rate together. A clock at 24 MHz with LP high has not been simulated.
+
+Open items
+----------
+
+- Device stress is 2.07 V at ff_hot and 2.15 V at ss, -40 C and 1.98 V, above the 1.98 V limit of the 1.8 V devices (sequence bench, extracted front end).
+- The sampler spread is 7.15 mV at ff, 1.62 V and 105 C (frontend_sample, extracted), because node B's lvt pfets leak when the input nears VDDA. The three corners above do not include this case.
+- The model, the controller's flow and its power report are not built yet, so the SNDR and power rows are open.
