@@ -115,7 +115,8 @@ datasheet-plots:
 
 # MODEL FIGURES UNDER THE PLANTED DAC FAULT
 # The model bench at tt on this tree and on a copy with the DAC fault's patch, written to
-# doc/model_fault.txt. Both runs go in parallel, about an hour of CPU in all.
+# doc/model_fault.txt. Both runs go in parallel, about an hour of CPU in all. The faulty run misses
+# its rows and signoff exits non-zero there, so the record step below checks each figure instead.
 MODEL_FAULT := heavy_dac_bit
 MODEL_FAULT_DIR := build/model_fault
 MODEL_FAULT_FIGURES := sndr_db code_diff_lsb reach mismatch_p5 mismatch_n5 mismatch_p8 pedestal_v pedestal_gain
@@ -130,7 +131,7 @@ model-fault: all
 	clean=$$!; \
 	(cd $(MODEL_FAULT_DIR)/tree && $(SIGNOFF) sim $(abspath $(CONFIG)) model --corner tt -j 1 \
 	  --out $(abspath $(MODEL_FAULT_DIR))/fault) > $(MODEL_FAULT_DIR)/fault.log 2>&1; \
-	fault=$$?; wait $$clean; test $$? -eq 0 && test $$fault -eq 0
+	wait $$clean; true
 	@set -e; \
 	clean=$(MODEL_FAULT_DIR)/clean/spec/model/tt/command.log; \
 	fault=$(MODEL_FAULT_DIR)/fault/spec/model/tt/command.log; \
