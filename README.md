@@ -77,7 +77,8 @@ Building and checking
 ---------------------
 
 ```
-make          # logic netlist (Yosys to sky130_fd_sc_hd, then SPICE), the generated netlists and the front-end layout
+make          # controller netlist (Yosys to sky130_fd_sc_hd, then SPICE), the routed controller and its
+              # power reports (stock OpenROAD flow, OpenSTA), the generated netlists and the front-end layout
 make check    # the test command: pytest, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
@@ -87,11 +88,15 @@ Other targets record results outside CI:
 |---|---|
 | ``make layout`` | the front end drawn by Magic in ``build/layout/frontend.gds`` |
 | ``make layout-plot`` | ``doc/frontend_layout.png`` |
+| ``make flow`` | the controller routed in ``build/flow``, and ``build/flow/power_fast.rpt`` and ``power_low.rpt`` |
 | ``make convert`` | one conversion of each mode at typical, codes printed |
 | ``make sampler-offset`` | ``doc/sampler_offset.txt``, the sampler offset with and without the dummy |
+| ``make sampler-mismatch`` | ``doc/sampler_mismatch.txt``, the sampler offset and spread over 30 fixed seeds at tt |
+| ``make model-fault`` | ``doc/model_fault.txt``, the model's figures at tt with and without the planted DAC fault |
+| ``make datasheet-plots`` | the datasheet's PNGs from a sign-off run (``DATASHEET_RUN``), with matplotlib |
 | ``make crossings`` | ``doc/crossings.rst``, each block's shortest bench at the crossings |
 
-The tools needed are ngspice, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen and KLayout with the SKY130 kit, Python 3 with numpy and pytest (and the klayout module for the layout plot), and ``signoff``, the project's sign-off command. ``signoff`` is required. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools needed are ngspice, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen and KLayout with the SKY130 kit, the OpenROAD flow scripts with OpenROAD and OpenSTA (``FLOW_HOME`` points at the flow), Python 3 with numpy and pytest (the klayout module for the layout plot, matplotlib for the datasheet plots), and ``signoff``, the project's sign-off command. ``signoff`` is required. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Ports
 -----
