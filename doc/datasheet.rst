@@ -109,7 +109,7 @@ When EN falls the controller stops at once. TRACK, HOLD and JOIN clear, so both 
 Electrical characteristics
 --------------------------
 
-Unless a row names another run, each figure comes from the CI run of commit 4610772 (``signoff run signoff/mahsar.toml``), with the front end simulated from its extracted layout and every other block, the controller included, from its schematic. Typical is tt (1.8 V, 25 C). The minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 105 C, resistors and MIM low).
+Unless a row names another run, each figure comes from the CI run of commit a0351fd (``signoff run signoff/mahsar.toml``), with the front end simulated from its extracted layout and every other block, the controller included, from its schematic. Typical is tt (1.8 V, 25 C). The minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 105 C, resistors and MIM low).
 
 .. list-table::
    :header-rows: 1
@@ -199,21 +199,27 @@ Unless a row names another run, each figure comes from the CI run of commit 4610
      - 0.42
      - mV
      - wake_up
-   * - SNDR on the model, about 1 MHz, -0.5 dBFS
-     -
-     - to be filled from the CI run
-     -
+   * - SNDR on the model, 0.970 MHz, -0.5 dBFS
+     - 59.60
+     - 60.51
+     - 60.51
      - dB
+     - model
+   * - Model against transistors, worst code difference, 8 DC inputs
+     -
+     - 1
+     - 1
+     - LSB
      - model
    * - Supply and reference power, fast mode (tt)
      -
-     - to be filled from the CI run
+     - 184.3
      -
      - uW
      - power
    * - Supply and reference power, low-power mode (tt)
      -
-     - to be filled from the CI run
+     - 55.03
      -
      - uW
      - power
@@ -257,7 +263,7 @@ Mismatch moves the converter's offset through the sampler and the comparator. Bo
      - ``make sampler-mismatch``, record in ``doc/sampler_mismatch.txt``
    * - Comparator, fast and low-power mode, schematic
      - 1.30, 1.27
-     - comparator_offset, CI run of commit 4610772
+     - comparator_offset, CI run of commit a0351fd
    * - Both, root sum of squares, fast mode
      - 1.30
      -
@@ -276,32 +282,38 @@ The power rows are judged at tt only. VDDA and the two references are measured o
      - Fast mode (uW)
      - Low-power mode (uW)
    * - VDDA (frontend, comparator, DAC drivers)
-     - to be filled from the CI run
-     - to be filled from the CI run
+     - 72.29
+     - 20.46
    * - VREFH and VREFL (DAC and trip-point divider)
-     - to be filled from the CI run
-     - to be filled from the CI run
+     - 12.57
+     - 9.77
    * - Controller (OpenSTA report)
-     - to be filled from the CI run
-     - to be filled from the CI run
+     - 99.4
+     - 24.8
    * - Total (the specification's limits are 400 and 120)
-     - to be filled from the CI run
-     - to be filled from the CI run
+     - 184.3
+     - 55.03
 
-For comparison, the convert benches of the CI run of commit 4610772 measured 85.7 uW (fast) and 30.3 uW (low power) of VDDA and reference power over eight frames, and 29.4 and 7.3 uW for the controller on transistors. The trip-point divider alone draws about 6.2 uA between the references.
+The controller draws 29.4 and 7.3 uW on transistors in the same run, about a third of OpenSTA's figure, which counts the routed clock tree and the Liberty's internal power. The trip-point divider alone draws about 6.2 uA between the references. The reference power follows the code, so the bench spreads its four inputs over the range.
 
 Plots
 -----
 
 .. figure:: datasheet_transfer.png
 
-   Codes and INL on the eight DC inputs of convert_fast and convert_low at tt, CI run of commit 4610772, extracted front end and schematic elsewhere.
+   Codes and INL on the eight DC inputs of convert_fast and convert_low at tt, CI run of commit a0351fd, extracted front end and schematic elsewhere.
 
 .. figure:: datasheet_pedestal.png
 
-   Pedestal residual against input at each corner, with offset and gain removed, pedestal bench, CI run of commit 4610772, extracted front end.
+   Pedestal residual against input at each corner, with offset and gain removed, pedestal bench, CI run of commit a0351fd, extracted front end.
 
-The model's spectrum (``doc/datasheet_spectrum.png``) is drawn by ``scripts/plot_datasheet.py`` from the model bench's sine record once that bench has run in CI.
+.. figure:: datasheet_spectrum.png
+
+   Spectrum of the model's 4096-sample sine at 0.970 MHz and -0.5 dBFS at tt, model bench, CI run of commit a0351fd, parameters from that corner's block runs with the front end extracted.
+
+.. figure:: frontend_layout.png
+
+   The drawn front end (Magic, 76 x 54.2 um).
 
 Integration
 -----------
@@ -315,6 +327,6 @@ Integration
 Open items
 ----------
 
-- Device stress is 2.07 V at ff_hot and 2.15 V at ss, -40 C and 1.98 V, above the 1.98 V limit of the 1.8 V devices (sequence bench, extracted front end).
-- The sampler spread is 7.15 mV at ff, 1.62 V and 105 C (frontend_sample, extracted), because node B's lvt pfets leak when the input nears VDDA. The three corners above do not include this case.
-- The model, the controller's flow and its power report are not built yet, so the SNDR and power rows are open.
+- Front-end device stress exceeds the 1.98 V limit of the 1.8 V devices at ff_hot (2.133 V) and at ss, -40 C, 1.98 V (2.151 V) in the sequence bench, extracted front end. With a low input after a low code, the DAC's return to mid at the frame start pulls TOP below ground through the input's 100 ohm for about a nanosecond.
+- The sampler spread is 7.15 mV at ff, 1.62 V and 105 C (frontend_sample, extracted), because node B's lvt pfets leak when the input nears VDDA. Inputs above 1.58 V at that crossing convert with several LSB of error.
+- The pedestal spread is 0.509 mV at ss, 1.62 V, -40 C with the resistors and MIM low (``make crossings``), against 0.5 mV.

@@ -66,7 +66,7 @@ Whole converter
 - **Input switch judged against a step it cannot see.** The settling measure first took every pass switch's residue at the end of its window, including a full-scale input step that lands on the main switch just before sampling. The main switch then lagged by 1.54 mV (sequence bench, tt). That is the 100 ohm source and the DAC together, and a half-LSB row cannot hold a step of 1.4 V in one cycle. The row now judges the input switch only for frames whose input lies within 16 LSB of the trip point. The far-step lag is printed as ``settle_input_switch_far_mv``.
 - **Device stress of 2.078 V at ff_hot (sequence bench).** VDDA is 1.98 V there, so a device between the rails has no margin left. The main bootstrap's bottom plate dips 0.1 V below ground at turn-on while its ground switch's gate is at VDDA, because the first gate charge flows through that 2/0.5 um switch. The DRIVE and JOIN pfets and several gate devices see edges 40 to 80 mV past the rails. tt and ss_cold give 1.905 and 1.878 V. Three attempts on the bootstrap and node B brought ff_hot to 2.079 V at best, and none was kept (``doc/stress_attempts.rst``). The row stays on the pending list.
 - **Device stress of 2.150 V at ss, -40 C, 1.98 V (sequence bench, schematic).** EN falls late in a conversion at 0.2 V. TOP then floats, and the DAC's return to mid takes it to -0.17 V while JOIN's pfet gate sits at VDDA. No front-end change moved it. The crossing is kept as the row ``device_stress_cold_high_supply`` and stays pending, because the mend lies in how the controller leaves a conversion.
-- **TOP below ground at the DAC's return to mid (sequence bench, ss, -40 C, 1.98 V and ff_hot).** A park in the controller held the DAC while TOP floated after EN fell and returned it to mid only with the main switch on. TOP still fell to -0.165 V at ss, -40 C, 1.98 V and to -0.152 V at ff_hot with the input at 0.2 V, so the device stress stayed at 2.145 V and rose to 2.132 V at ff_hot. The return moves every switching half-bit with the buffers' 0.3 ns edges, and the halves that hold their reference cannot hold their plates against that edge, so TOP swings about 1.6 times its final step for a nanosecond or two. The DAC alone with a floating TOP gives -0.214 V with buffer edges and +0.058 V with a 4 ns ramp on every DACN input. The park was not kept. The same dip comes at every frame start with a low input after a low code, which the sequence bench did not convert, so its inputs are now 0.2, 0.2, 1.6, 1.6 and 0.2 V (tt 1.916 V, from 1.879 V). The bottom-plate drivers are now four times wider, so a holding half keeps its plate, and the floating return after EN falls stays above 0.16 V. With the switch on, the charge must come through the 100 ohm source, and the input pin itself falls to 7 mV, so TOP still reaches -0.168 V at ss, -40 C, 1.98 V and -0.128 V at ff_hot (2.148 and 2.108 V of device stress, sequence bench, front end extracted). That dip would go if the DAC returned to mid while TOP floats, before TRACK, which changes the frame and is not built (``doc/stress_attempts.rst``).
+- **TOP below ground at the DAC's return to mid (sequence bench, ss, -40 C, 1.98 V and ff_hot).** A park in the controller held the DAC while TOP floated after EN fell and returned it to mid only with the main switch on. TOP still fell to -0.165 V at ss, -40 C, 1.98 V and to -0.152 V at ff_hot with the input at 0.2 V, so the device stress stayed at 2.145 V and rose to 2.132 V at ff_hot. The return moves every switching half-bit with the buffers' 0.3 ns edges, and the halves that hold their reference cannot hold their plates against that edge, so TOP swings about 1.6 times its final step for a nanosecond or two. The DAC alone with a floating TOP gives -0.214 V with buffer edges and +0.058 V with a 4 ns ramp on every DACN input. The park was not kept. The same dip comes at every frame start with a low input after a low code, which the sequence bench did not convert, so its inputs are now 0.2, 0.2, 1.6, 1.6 and 0.2 V (tt 1.916 V, from 1.879 V). Bottom-plate drivers four times wider kept the floating return after EN fell above 0.16 V, but with the switch on the DAC's charge must come through the 100 ohm source, and the faster plates made the frame starts worse (2.036 V at tt and 2.067 V at ss_cold in CI, where TOP rose to 2.067 V on a high input after a high code), so they were removed. With the drawn drivers the new sequence inputs give 1.916 V at tt, 1.851 V at ss_cold, 2.133 V at ff_hot and 2.151 V at ss, -40 C, 1.98 V (CI run of commit a0351fd). The dip would go if the DAC returned to mid while TOP floats, before TRACK, which changes the frame and is not built (``doc/stress_attempts.rst``).
 - **Pedestal measurement refused its own ff_hot record.** The DAC-reach check allowed no reach above 1.0001, but in the pedestal bench at ff_hot a step away from the comparator's pair reached 1.001 and a step into it 0.973, because the pair's gate charge on TOP rises as it turns on. The bound is now 1.01, which still refuses a doubled or reversed step.
 - **Pedestal spread of 0.509 mV at ss, 1.62 V, -40 C with resistors and MIM low.** The bow comes from charge on TOP that does not scale with the input, and MIM low shrinks the DAC from 3.54 to 2.03 pF, so the same charge weighs 1.74 times as much as at ss_cold. With only the DAC's unit MIM widened to the high corner's value (3.46 fF) the crossing gives 0.306 mV, against 0.290 mV at ss_cold (pedestal bench, front end extracted). The front end's own error just before the comparator joins spreads by 0.05 mV, and the rest of the bow is made while the DAC takes TOP from the input to the trip point. We counted the charge that each group of devices on TOP gives up over that move. After a linear fit, the dummy switch accounts for 0.25 mV of the bow, the node-B network behind the front end's join switches for 0.19 mV and the comparator's join switches for 0.07 mV (0.16, 0.11 and 0.03 mV at ss_cold). Zeroing every diffusion junction on TOP brings the crossing to 0.359 mV, and setting the dummy's source to its drawn share alone brings it to 0.455 mV. The doubled dummy diffusion that the extraction reports (see the front-end layout notes) therefore costs about 0.05 mV here, although it moves the sampler's own figures by under 0.01 mV, because TOP stays at the input in the frontend_sample bench. Copying TOP onto node B during DRIVE made the bow larger (0.653 mV), so node B's lag of 28 to 88 mV is not the cause. In copies of the run netlists, a DAC unit of 1.07 um in place of 1.0 um gives 0.456 mV at the crossing and 0.261 mV at ss_cold (from 0.290 mV).
 

@@ -156,7 +156,7 @@ This review read the plan against the landed first cut and the remaining work (l
    * - X1
      - ss, -40 C, 1.98 V (sequence bench, schematic). JOIN's pfet saw 2.151 V from gate to source after EN fell late in a conversion at 0.2 V, because the DAC's return to mid took the floating TOP to -0.17 V. No corner of the specification combines slow devices and the cold with the highest supply.
      - serious
-     - Partly mended. Three front-end attempts left it at 2.150 V, and a park of TRACK in the controller at 2.145 V. The DAC's drivers are now four times wider, so the return after EN falls stays above 0.16 V, but a low input after a low code still takes TOP to -0.168 V through the input's 100 ohm (2.148 V, ``doc/stress_attempts.rst``). The crossing stays as an own row, pending.
+     - Not mended. Three front-end attempts left it at 2.150 V, a park of TRACK in the controller at 2.145 V, and four-times DAC drivers at 2.148 V while they raised the frame-start overshoot at tt and ss_cold (``doc/stress_attempts.rst``). The crossing stays as an own row, pending.
      - ``device_stress_cold_high_supply`` in ``signoff/mahsar.toml``, and ``make crossings`` (``doc/crossings.rst``)
    * - X2
      - ff, 105 C, 1.62 V (frontend_sample, extracted). The sampler spread is 7.15 mV (pedestal 4.92 mV), because node B's lvt pfets, with their gates at VDDA when off, leak from TOP when the input is within 20 mV of VDDA.
@@ -171,10 +171,10 @@ This review read the plan against the landed first cut and the remaining work (l
    * - X4
      - ss, -40 C, 1.62 V with resistors and MIM low (pedestal, front end extracted). The pedestal spread is 0.509 mV, because MIM low shrinks the DAC to 2.03 pF while the charge given up on TOP by the dummy, node B and the comparator's join switches stays about the same.
      - minor
-     - Not mended. A 1.07 um DAC unit gave 0.456 mV in copies of the run netlists, but it changes the plan's DAC and waits for its review. The four-times DAC drivers of X1 moved the crossing to 0.564 mV.
+     - Not mended. A 1.07 um DAC unit gave 0.456 mV in copies of the run netlists, but it changes the plan's DAC and waits for its review. The four-times DAC drivers tried for X1 moved it to 0.564 mV, and were removed.
      - ``crossings`` in ``signoff/pending``, and ``doc/crossings.rst``
    * - X5
-     - A low input after a low code (0.2 V twice, sequence bench, ff_hot). The return to mid at the frame start dips TOP to -0.128 V while JOIN's pfet gate sits at VDDA (2.108 V), and the bench never converted two low inputs in a row.
+     - A low input after a low code (0.2 V twice, sequence bench). The return to mid at the frame start pulls TOP below ground through the input's 100 ohm while JOIN's pfet gate sits at VDDA (2.151 V at ss, -40 C, 1.98 V), and the bench never converted two low inputs in a row.
      - serious
      - The sequence bench converts 0.2, 0.2, 1.6, 1.6 and 0.2 V, so every pair of range ends follows each other. The dip is not mended. Returning the DAC to mid while TOP floats, with tracking from f0 to r1, would remove it and changes the frame.
      - ``device_stress`` in ``signoff/mahsar.toml`` (pending)

@@ -72,10 +72,10 @@ The runs showed why. TOP fell to -0.165 V (ss, 1.98 V, -40 C) and -0.152 V (ff_h
 
 TOP ends at 0.203 V in every case. The same return happens at the start of every frame, so a low input after a low code gives the same dip in normal operation. The sequence bench's inputs are now 0.2, 0.2, 1.6, 1.6 and 0.2 V, so each end of the range follows itself and the other end at the same length of run. With the committed controller it gives 1.916 V at tt (from 1.879 V), 1.851 V at ss_cold and 2.151 V at ss, -40 C, 1.98 V (``signoff sim``, front end extracted), and the worst pair at tt is now JOIN's pfet as TOP dips at a frame start.
 
-Attempt 5, in the DAC (kept)
-----------------------------
+Attempt 5, in the DAC
+---------------------
 
-Slow gate edges would cost settling at ss_cold, where a current-starved edge is slowest, so we widened every bottom-plate driver four times instead (``scripts/gen_cdac.py``). The holding drivers then keep their plates, and the logic's buf_1 outputs take about 1 ns to swing the larger gates. The DAC alone with a floating TOP and DACN driven by buf_1 (ss, -40 C, 1.98 V, schematic) gives:
+We widened every bottom-plate driver four times (``scripts/gen_cdac.py``), so that a holding half keeps its plate while the others return to mid, and the logic's buf_1 outputs take about 1 ns to swing the larger gates. The DAC alone with a floating TOP and DACN driven by buf_1 gives:
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ Slow gate edges would cost settling at ss_cold, where a current-starved edge is 
    * - Driver width
      - TOP minimum at ss, -40 C, 1.98 V (V)
      - TOP minimum at ff_hot (V)
-   * - as before
+   * - as drawn
      - -0.147
      - 0.077
    * - two times
@@ -93,14 +93,14 @@ Slow gate edges would cost settling at ss_cold, where a current-starved edge is 
      - 0.183
      - 0.203
 
-In the sequence bench (``signoff sim``, front end extracted) the return after EN falls now stays above 0.160 V. The pedestal spread moves from 0.306, 0.290 and 0.212 mV to 0.327, 0.315 and 0.214 mV at tt, ss_cold and ff_hot, and convert_fast at ss_cold keeps 0.42 LSB of INL. At the crossing of ss, 1.62 V and -40 C with the passives low the pedestal spread moves from 0.509 to 0.564 mV (pedestal bench of ``benches/crossings.toml``, front end extracted), further past its limit. We kept the wider drivers, because a return to mid while TOP floats, the mend that remains below, needs them.
+In the sequence bench the return after EN falls then stayed above 0.160 V, but the frame starts got worse. With the main switch on, the DAC's charge must come from the input through 100 ohm, and the stronger drivers move the plates faster, so the input pin follows TOP. In the CI run of commit 3a0a1c1 (``.ci/run`` in a clean clone, front end extracted) the row gave 2.036 V at tt, 2.067 V at ss_cold and 2.108 V at ff_hot, and 2.148 V at ss, -40 C, 1.98 V. At ss_cold TOP reached 2.067 V and the input pin 1.725 V when a high input followed a high code, and at ss, -40 C, 1.98 V TOP fell to -0.168 V and the pin to 7 mV when a low input followed a low code. The pedestal spread also rose from 0.306, 0.290 and 0.212 mV to 0.327, 0.315 and 0.214 mV, and the crossing of ss, 1.62 V, -40 C with the passives low from 0.509 to 0.564 mV. The drivers were returned to their settling size.
 
-The frame start with a low input after a low code still pulls TOP down, because with the main switch on the DAC's charge must come from the input through 100 ohm, and the input pin itself falls to 7 mV. TOP reaches -0.168 V at ss, -40 C, 1.98 V and -0.128 V at ff_hot, which gives 2.148 and 2.108 V of device stress. Returning the DAC to mid at r0 while TOP floats, with tracking from f0 to r1, would remove that dip, since one half cycle of tracking is enough at ss_cold. It changes the frame and every bench that drives the frame's phases itself, and it has not been built.
+With the drawn drivers and the sequence bench's new inputs, the CI run of commit a0351fd (front end extracted) gives 1.916 V at tt, 1.851 V at ss_cold, 2.133 V at ff_hot and 2.151 V at ss, -40 C, 1.98 V.
 
 Where the mend lies
 -------------------
 
 - At ff_hot the phase nets' overshoot must shrink to a few tens of millivolts. Slower phase edges in the local phase logic would do that, but they take time from the sampling window at ss_cold, so the change needs the sampling budget reworked with it. It has not been simulated.
-- At the cold high-supply crossing, and at ff_hot once a low input follows a low code, the DAC's return to mid must not pull TOP below ground while the main switch is on. Returning the DAC while TOP floats, before TRACK (attempt 5), is the mend. It has not been built.
+- At the cold high-supply crossing, and at ff_hot once a low input follows a low code, the DAC's return to mid must not pull TOP past a rail while the main switch is on. The return would have to happen while TOP floats, before TRACK, with drivers strong enough to hold their plates (attempt 5), and tracking would move to f0 to r1, which one half cycle allows at ss_cold. It changes the frame and every bench that drives the frame's phases itself, and it has not been built.
 
 Both rows stay in ``signoff/pending`` with these figures until that work is done.

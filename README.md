@@ -22,7 +22,7 @@ The input is sampled on the top plate (TOP) of a split-capacitor DAC by a bootst
 Results
 -------
 
-The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit 4610772 in a clean clone (2263 s). An earlier run of commit 3c55ef3 gave the same figures in 1958 s. Later commits change only documents. The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met, and every part not built yet, is listed in ``signoff/pending``.
+The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit a0351fd in a clean clone (2927 s on 8 cores). The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met is listed in ``signoff/pending`` with its cause.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -30,16 +30,22 @@ The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the
 | INL, low-power mode, 8 DC inputs (LSB) | at most 3 at tt | 0.46 | | | convert_low |
 | gain error, fast mode (%) | reported | 2.59 | 2.02 | 3.37 | convert_fast |
 | offset at 0.2 V, fast mode (LSB) | reported | -14.3 | -11.0 | -19.1 | convert_fast |
+| SNDR of the model, 0.970 MHz, -0.5 dBFS (dB) | at least 57 | 60.51 | 59.60 | 60.26 | model |
+| model against transistors, 8 DC inputs (LSB) | at most 1 | 1 | 1 | 1 | model |
+| supply and reference power, fast and low power (uW) | at most 400 and 120 at tt | 184.3, 55.03 | | | power |
 | comparator offset sigma, fast and low power, 30 seeds (mV) | at most 2 | 1.30, 1.27 | | | comparator_offset |
 | comparator flip point at ss, 1.62 V, 105 C, nominal (mV) | within 0.68 | | 0.29 (105 C) | | comparator_offset |
-| front-end device stress (V) | at most 1.98 | 1.879 | 1.851 | 2.070, not met | sequence |
-| front-end device stress at ss, -40 C, 1.98 V (V) | at most 1.98 | | 2.152, not met | | sequence |
-| pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.388 | | sequence |
+| controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic |
+| routed controller setup and hold slack, 5% derate (ns) | at least 0 | 4.48, 0.217 | | | flow |
+| detailed-router violations | 0 | 0 | | | flow |
+| front-end device stress (V) | at most 1.98 | 1.916 | 1.851 | 2.133, not met | sequence |
+| front-end device stress at ss, -40 C, 1.98 V (V) | at most 1.98 | | 2.151, not met | | sequence |
+| pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.3878 | | sequence |
 | comparator reference error in the first kept frame after power-up (mV) | at most 0.68 | 0.22 | 0.42 | 0.14 | wake_up |
-| VDDA and reference power, fast and low power (uW) | reported | 85.7, 30.3 | | | convert_fast, convert_low |
-| logic power on transistors, fast and low power (uW) | reported | 29.4, 7.3 | | | convert_fast, convert_low |
 
-The power rows of the specification (400 and 120 uW) add the logic's power from the OpenROAD report, so they stay open until the controller's flow is built. The device-stress rows are the project's own. At ff_hot and at the cold high-supply crossing VDDA is 1.98 V, so a node between the rails has no margin. Three attempts on the front end are recorded in ``doc/stress_attempts.rst``.
+Setup and hold slack are the worst of the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners, and the logic bench converted 1301 frames. The power split at tt is 72.29 uW of VDDA, 12.57 uW of references and 99.4 uW of logic in fast mode, and 20.46, 9.77 and 24.8 uW in low-power mode. The controller's share is OpenSTA's figure, about three times what the same cells draw on transistors (29.4 and 7.3 uW in the power bench), because the report counts the routed clock tree and the Liberty's internal power.
+
+The device-stress rows are the project's own. VDDA is 1.98 V at ff_hot and at the cold high-supply crossing, so a node between the rails has no margin. At each frame start the DAC returns to mid with the main switch on, and the input's 100 ohm cannot supply its charge in time, so with a low input after a low code TOP falls below ground while JOIN's pfet gate sits at VDDA. Five attempts are recorded in ``doc/stress_attempts.rst``, and the mend left is to return the DAC while TOP floats, before TRACK.
 
 ### Front end, schematic and extracted
 
@@ -56,7 +62,7 @@ The extracted figures come from the same CI run (``signoff run signoff/frontend.
 
 The drawn front end puts 62 to 64 fF of parasitic capacitance on TOP, against 29 fF in the schematic, which raises the gain error. The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
 
-The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -2.02 mV with the dummy and -4.39 mV with its drive held off, with spreads of 0.105 and 0.106 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped.
+The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -2.02 mV with the dummy and -4.39 mV with its drive held off, with spreads of 0.105 and 0.106 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped. Over 30 fixed seeds at tt (``make sampler-mismatch``, ``doc/sampler_mismatch.txt``) the offset is -2.03 mV with a sigma of 0.031 mV and the worst spread 0.129 mV, so the comparator's 1.30 mV sets the converter's offset spread.
 
 ### Crossings
 
@@ -65,6 +71,20 @@ The sampler offset with the dummy working and with its drive held off (``make sa
 - At ff, 1.62 V and 105 C the sampler spread is 7.15 mV and the pedestal spread 4.92 mV. Node B's lvt pfets leak from TOP when the input comes within 20 mV of VDDA. It is kept as the row ``sampler_spread_fast_low_supply`` and is pending, since the mend is a redesign of node B's switches.
 - At ss, 1.62 V and -40 C with resistors and MIM low the pedestal spread is 0.509 mV, because the DAC shrinks to 2.03 pF while the charge given up on TOP stays about the same. A 1.07 um DAC unit would bring it to 0.456 mV, but that changes the plan's DAC, so the crossing is listed in ``signoff/pending``.
 - At ss, 1.62 V and 105 C the comparator's old offset search found no single flip point, because the first strobe of a frame flips 0.28 mV lower than the rest. The search now takes the last strobe, and the crossing is the row ``comparator_offset_hot_low_supply`` (0.29 mV).
+
+Model
+-----
+
+``model/mahsar_model.sv`` is a real-number SystemVerilog model around the real controller (``rtl/sar_logic.sv``). The held value is the input plus a pedestal polynomial (constant, linear, second and third order) plus kT/C noise. Each decision compares the residue with the trip point plus the comparator's offset and a seeded Gaussian whose sigma is the comparator's noise, and each update moves the residue by its half-bit's share of the DAC, times the DAC's reach and one plus that half-bit's mismatch. Its parameters are read from a file at time 0, and a missing or unknown one stops the run.
+
+The ``model`` bench (``meas/model.py``) measures every parameter at its own corner before it runs the model: an 11-input pedestal run and a 32-sample harmonic run of the front end (extracted), the comparator's offset search and its input-referred noise from ``.noise`` (an estimate, since ngspice has no periodic noise analysis), the DAC's reach, and a fixed-seed draw of the DAC's units from the corner's mismatch models, because the header a command bench gets has mismatch off. It then converts convert_fast's eight DC inputs on transistors and in the model (``code_diff_lsb``), and a 4096-sample coherent sine at 0.970 MHz and -0.5 dBFS in the model (``sndr_db``).
+
+Controller
+----------
+
+The controller is synthesised by Yosys for the transistor benches (``scripts/synth_logic.tcl``) and routed by the stock OpenROAD flow on sky130hd (``scripts/flow.sh``, ``flow/``), with the slow and fast corners and a hold margin. The ``flow`` bench times the routed netlist at ss_n40C_1v60 and ff_100C_1v95, each corner loaded alone with its parasitics and a 5% derate. The ``logic`` bench runs the controller inside the model with ideal parameters in Icarus: every code and VALID over a sweep and seeded random inputs, repeated codes, the discarded first frame, EN falling late in a conversion and rising again, and LP changing between frames, then a reset test that counts unknown outputs. ``tests/logic`` is the unit bench of the RTL and of the synthesised gate netlist around an ideal DAC and comparator.
+
+The logic's power comes from OpenSTA with the typical Liberty on the routed netlist, with the activity of a VCD that make writes from an Icarus run of conversions of that netlist, at 24 MHz and at 6 MHz. The transistor decks keep the synthesised netlist, because the routed one (245 cells against 171) made a convert_fast run 63% longer.
 
 Layout
 ------
@@ -135,4 +155,4 @@ EN falling clears TRACK, HOLD and JOIN at once and abandons the conversion. The 
 Status
 ------
 
-The whole converter is on transistors, and its front end is drawn and judged extracted. The real-number model, the controller's OpenROAD flow and its self-checking bench around the model, the power rows and the datasheet are not built yet. ``signoff/pending`` lists each of them with every row not met. CI took 2263 s (38 minutes) on 8 cores for commit 4610772, and 1958 s for commit 3c55ef3, against a budget of 60 minutes.
+Every part of the specification is built: the whole converter on transistors with its front end drawn and judged extracted, the real-number model and its bench, the controller's flow, its bench and reset test, the power rows, the four planted faults and the datasheet (``doc/datasheet.rst``). ``signoff/pending`` lists what is not met: the two device-stress rows, the sampler spread at ff with 1.62 V and 105 C, and the crossing of ss, 1.62 V, -40 C with the passives low. CI took 2927 s (49 minutes) on 8 cores for commit a0351fd, against a budget of 60 minutes.
