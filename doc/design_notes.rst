@@ -72,6 +72,12 @@ Whole converter
 
   The same unit gives 0.274 mV at tt (from 0.306 mV) and 0.184 mV at ff_hot (from 0.212 mV). It adds 11 to 14% to the DAC's capacitance across the corners (12% at nominal MIM), and about the same share to the reference charge per conversion and to the input's settling time constant. The array grows by 14%. The 2.71 pF load of the frontend_sample bench would then have to become 3.05 pF. The plan fixes the unit at 1.0 um, so the change waits for a review of the plan, and the crossing is listed in ``signoff/pending``.
 
+CI and records
+--------------
+
+- **Bench order does not set CI's time.** The benches were listed longest first, but in the CI run of commit 3a0a1c1 signoff started the runs in the order of the rows they serve, the locked rows first, so the four sequence runs of the own rows began 26 minutes in. The whole run still took 3120 s, and 2927 s for commit a0351fd, against 3600 s. The comment in ``signoff/mahsar.toml`` now says so.
+- **``make model-fault`` stopped at the faulty run.** The planted DAC fault makes the model bench miss sndr_model (50.73 dB), so ``signoff sim`` exits non-zero, and the target took that as a failed run and wrote no record. The target now ignores the exit status and fails only when a figure is missing from either run's log. Its record step was run by hand once on the two finished runs.
+
 Model
 -----
 
