@@ -84,7 +84,7 @@ Controller
 
 The controller is synthesised by Yosys for the transistor benches (``scripts/synth_logic.tcl``) and routed by the stock OpenROAD flow on sky130hd (``scripts/flow.sh``, ``flow/``), with the slow and fast corners and a hold margin. The ``flow`` bench times the routed netlist at ss_n40C_1v60 and ff_100C_1v95, each corner loaded alone with its parasitics and a 5% derate. The ``logic`` bench runs the controller inside the model with ideal parameters in Icarus: every code and VALID over a sweep and seeded random inputs, repeated codes, the discarded first frame, EN falling late in a conversion and rising again, and LP changing between frames, then a reset test that counts unknown outputs. ``tests/logic`` is the unit bench of the RTL and of the synthesised gate netlist around an ideal DAC and comparator.
 
-The logic's power comes from OpenSTA with the typical Liberty on the routed netlist, with the activity of a VCD that make writes from an Icarus run of conversions of that netlist, at 24 MHz and at 6 MHz. The transistor decks keep the synthesised netlist, because the routed one (245 cells against 171) made a convert_fast run 63% longer.
+The logic's power comes from OpenSTA with the typical Liberty on the routed netlist, with the activity of a VCD that make writes from an Icarus run of conversions of that netlist, at 24 MHz and at 6 MHz. The transistor decks keep the synthesised netlist, because the routed one (245 cells against 171) made a convert_fast run at tt 63% longer (schematic blocks, front end extracted, on a working copy of the controller; see ``doc/design_notes.rst``).
 
 Layout
 ------
