@@ -77,11 +77,15 @@ cells/cdac.spice: scripts/gen_cdac.py
 benches/sfdr_stimulus.inc: scripts/gen_sfdr_stimulus.py
 	$(PYTHON) scripts/gen_sfdr_stimulus.py $@
 
-# The sequence bench probes the drawn front end by its extracted net names.
+# The sequence and restart benches save the nodes that the stress measure judges, named both for the
+# schematic and for the extracted front end.
 build/extracted/frontend.spice: build/layout/frontend.gds cells/frontend.spice cells/bootstrap.spice
 	$(SIGNOFF) extract signoff/frontend.toml frontend
 
-benches/sequence_saves.inc: scripts/gen_sequence_saves.py meas/stress.py meas/settle.py build/extracted/frontend.spice
+SAVES_SOURCES := scripts/gen_sequence_saves.py meas/stress.py meas/settle.py benches/converter_rig.inc cells/mahsar.spice \
+  cells/frontend.spice cells/bootstrap.spice cells/cdac.spice cells/comparator.spice cells/tripref.spice
+
+benches/sequence_saves.inc: $(SAVES_SOURCES) build/extracted/frontend.spice
 	$(PYTHON) scripts/gen_sequence_saves.py build/extracted/frontend.spice $@
 
 # ONE CONVERSION OF EACH MODE

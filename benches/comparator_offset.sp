@@ -1,9 +1,10 @@
 comparator input-referred offset, fast and low-power modes
 .include ../cells/comparator.spice
 .include ../cells/tripref.spice
+.include ../cells/cdac.spice
 
 * fast = 1 selects the fast clock with LP low, fast = 0 the low-power clock with LP high.
-* TOP sits at VTRIP + level for the whole frame.
+* TOP sits at the nominal trip point plus level for the whole frame.
 .param fast=1 level=0
 .param tck={fast/fclk_fast + (1 - fast)/fclk_low}
 .param edge=0.2n
@@ -14,15 +15,22 @@ VREFH refh_source 0 {vrefh}
 VREFL refl_source 0 {vrefl}
 RREFH refh_source vrefh 10
 RREFL refl_source vrefl 10
+CREFH vrefh 0 100p
+CREFL vrefl 0 100p
 Xtripref vrefh vrefl vtrip 0 tripref
 
 * TOP DRIVE
-* TOP follows the live VTRIP node plus the level, through the input resistance, onto a DAC-sized load.
-ECOPY top_source level vtrip 0 1
-VLEVEL level 0 {level}
+* The offset is taken from the nominal trip point, (VREFH + VREFL)/2, which is where the DAC walks
+* TOP to. VTRIP's own error, and whatever the frame does to it, then counts in the offset, as it
+* does in a conversion. TOP is driven through the input resistance onto the real DAC held at mid.
+VTOP top_source 0 {(vrefh+vrefl)/2+level}
 RTOP top_source top {rin}
-XDAC1 top 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-XDAC2 top 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+VMIDP mid_p_source 0 0
+VMIDN mid_n_source 0 {vdd}
+XBMIDP mid_p_source 0 0 vdda vdda dac_p sky130_fd_sc_hd__buf_2
+XBMIDN mid_n_source 0 0 vdda vdda dac_n sky130_fd_sc_hd__buf_2
+XDAC top dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p
++ dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n vrefh vrefl vdda 0 cdac
 
 * FRAME
 * one conversion frame from r0, built at the pins of standard-cell buffers

@@ -22,11 +22,13 @@ RIN vsource vin {rin}
 .control
 set num_threads=1
 run
+
+* TOP is read at the end of cycle 9's clock-low half, clear of the latch's kickback.
 echo "frame held supply dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0" > harmonics.txt
 let frame = 0
 while frame < 36
-  let held_from = (11.2 + 12 * frame) * period
-  let held_to = (11.45 + 12 * frame) * period
+  let held_from = (11 + 12 * frame) * period - 5e-9
+  let held_to = (11 + 12 * frame) * period - 1e-9
   meas tran held avg v(top) from=$&held_from to=$&held_to
   meas tran supply find v(vdda) at=$&held_to
   meas tran p8 find v(dacp8) at=$&held_to

@@ -20,15 +20,16 @@ pedestal: top-plate error over 11 DC inputs at fast-mode timing, DAC forced to e
 .param d1 = {floor(code/2) - 2*floor(code/4)}
 * frame 0 charges the bootstraps, frame 1 is measured; r(k) of frame f is at (1 + 12 f + k) tclk
 .param tforce = {15.5*tclk}
-.param ttoggle = {23.6*tclk}
-.param tend = {24.3*tclk}
+.param ttoggle = {23*tclk}
+.param tend = {24*tclk}
 
 * INPUT
 VIN vsource 0 {vin}
 RIN vsource vin {rin}
 
 * FORCED CODE
-* Both halves of split bit k take decision k+1; DACP8 flips after the measurement to gauge the DAC's reach
+* Both halves of split bit k take decision k+1. DACP8 flips at r10, after the held value is read,
+* to gauge the DAC's reach.
 VP8 p8_source 0 PWL(0 0 {tforce} 0 {tforce+0.2n} {vdd*d9} {ttoggle} {vdd*d9} {ttoggle+0.2n} {vdd*(1-d9)})
 VP7 p7_source 0 PWL(0 0 {tforce} 0 {tforce+0.2n} {vdd*d8})
 VP6 p6_source 0 PWL(0 0 {tforce} 0 {tforce+0.2n} {vdd*d7})
@@ -52,10 +53,13 @@ VN0 n0_source 0 PWL(0 {vdd} {tforce} {vdd} {tforce+0.2n} {vdd*d1})
 .save v(top) v(vin) v(vdda) v(dacp8) v(dacp7) v(dacp6) v(dacp5) v(dacp4) v(dacp3) v(dacp2) v(dacp1) v(dacp0)
 .tran 0.5n {tend}
 
-.csparam held_from = {23.2*tclk}
-.csparam held_to = {23.45*tclk}
-.csparam toggled_from = {24.1*tclk}
-.csparam toggled_to = {24.3*tclk}
+* READING
+* TOP is read at the ends of the clock-low halves of cycles 9 and 10. The latch's strobe and reset
+* kick TOP through the join switches by up to 0.7 mV, which takes about 15 ns to decay.
+.csparam held_from = {23*tclk-5n}
+.csparam held_to = {23*tclk-1n}
+.csparam toggled_from = {24*tclk-5n}
+.csparam toggled_to = {24*tclk-1n}
 
 .control
 set num_threads=1

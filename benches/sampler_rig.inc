@@ -10,10 +10,12 @@ CREFL vrefl 0 100p
 * FRAME
 VCLK clock_source 0 PULSE(0 {vdd} {tclk} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 VTRACK track_source 0 PULSE(0 {vdd} {tclk} 0.2n 0.2n {tclk-0.2n} {12*tclk})
-VHOLD hold_source 0 PULSE(0 {vdd} {2*tclk} 0.2n 0.2n {9.5*tclk-0.2n} {12*tclk})
-VJOIN join_source 0 PULSE(0 {vdd} {2.5*tclk} 0.2n 0.2n {9*tclk-0.2n} {12*tclk})
+VSAMPLE sample_source 0 PULSE(0 {vdd} {1.5*tclk} 0.2n 0.2n {0.5*tclk-0.2n} {12*tclk})
+VHOLD hold_source 0 PULSE(0 {vdd} {2*tclk} 0.2n 0.2n {10.5*tclk-0.2n} {12*tclk})
+VJOIN join_source 0 PULSE(0 {vdd} {2.5*tclk} 0.2n 0.2n {10*tclk-0.2n} {12*tclk})
 XCLK clock_source 0 0 vdda vdda clk sky130_fd_sc_hd__clkbuf_2
 XTRACK track_source 0 0 vdda vdda track sky130_fd_sc_hd__buf_4
+XSAMPLE sample_source 0 0 vdda vdda sample sky130_fd_sc_hd__buf_4
 XHOLD hold_source 0 0 vdda vdda hold sky130_fd_sc_hd__buf_4
 XJOIN join_source 0 0 vdda vdda join sky130_fd_sc_hd__buf_4
 XSTROBE clk join 0 0 vdda vdda strobe sky130_fd_sc_hd__and2_1
@@ -43,10 +45,15 @@ XBN1 n1_source 0 0 vdda vdda dacn1 sky130_fd_sc_hd__buf_2
 XBN0 n0_source 0 0 vdda vdda dacn0 sky130_fd_sc_hd__buf_2
 
 * FRONT END, DAC, COMPARATOR
-XFRONTEND vin top track hold join vdda 0 frontend
+XFRONTEND vin top track sample hold join released vdda 0 frontend
 XDAC top dacp8 dacp7 dacp6 dacp5 dacp4 dacp3 dacp2 dacp1 dacp0
 + dacn8 dacn7 dacn6 dacn5 dacn4 dacn3 dacn2 dacn1 dacn0 vrefh vrefl vdda 0 cdac
 XCOMPARATOR top vtrip track join strobe en lp decision vdda 0 comparator
 XTRIPREF vrefh vrefl vtrip 0 tripref
 CDECISION decision 0 3f
+
+* RELEASED LOAD
+* one controller input and its wire
+XRELEASED released 0 0 vdda vdda released_input sky130_fd_sc_hd__buf_1
+CWRELEASED released 0 8f
 

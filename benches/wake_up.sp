@@ -30,16 +30,17 @@ XDAC1 top 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XDAC2 top 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * FRAME
-* The logic's frame after EN rises, at the pins of standard-cell buffers: TRACK r0 to r1,
-* JOIN f1 to f11, STROBE during the clock-high halves of cycles 2 to 11.
+* The logic's frame after EN rises, from standard cells: TRACK r0 to r1,
+* JOIN f1 to f11, STROBE while the clock is high in cycles 2 to 11.
 VEN en_source 0 pwl(0 0 {ten} 0 {ten+edge} {vdd})
+VCLK clock_source 0 pulse(0 {vdd} {tf0} {edge} {edge} {tck/2-edge} {tck})
 VTRACK track_source 0 pulse(0 {vdd} {tf0} {edge} {edge} {tck-edge} {tframe})
 VJOIN join_source 0 pulse(0 {vdd} {tf0+1.5*tck} {edge} {edge} {10*tck-edge} {tframe})
-VSTROBE strobe_source 0 pulse(0 {vdd} {tf0+2*tck} {edge} {edge} {tck/2-edge} {tck})
 VLP lp_source 0 0
+XBCLK clock_source 0 0 vdda vdda clk sky130_fd_sc_hd__clkbuf_2
 XBTRACK track_source 0 0 vdda vdda track sky130_fd_sc_hd__buf_2
 XBJOIN join_source 0 0 vdda vdda join sky130_fd_sc_hd__buf_2
-XBSTROBE strobe_source 0 0 vdda vdda strobe sky130_fd_sc_hd__buf_2
+XSTROBE clk join 0 0 vdda vdda strobe sky130_fd_sc_hd__and2_1
 XBEN en_source 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
 XBLP lp_source 0 0 vdda vdda lp sky130_fd_sc_hd__buf_2
 

@@ -10,14 +10,16 @@ XMINV_P clkon_b CLKON VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 * switch conducts. At turn-off the plate is grounded only after the input switch has opened,
 * or the sampled node would lose charge through it at the sampling edge.
 XMDELAY1_N clkon_d1 CLKON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMDELAY1_P clkon_d1 CLKON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMDELAY1_P clkon_d1 CLKON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same W/L, a quarter of the channel charge kicked into clkon_d1
 XCDELAY1 clkon_d1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=4 ; 35 fF with the node's 5.2 fF of wiring
 XMDELAY2_N clkon_late clkon_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDELAY2_P clkon_late clkon_d1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XCDELAY2 clkon_late VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=4 ; 35 fF with the node's 5.0 fF of wiring
 XMGROUNDON_N ground_on clkon_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGROUNDON_P ground_on clkon_late VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMGROUND BOTTOM ground_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long channel for low leakage off a floating plate
+* 0.25 um halves both the drop of the first gate charge across it and the charge it leaves on the
+* plate at release, which sent the main plate and node B about 0.1 V below ground at 0.5 um.
+XMGROUND BOTTOM ground_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BOOST CAPACITOR
 * 600 fF against about 60 fF of gate network and top-plate load, so the main gate sits about
@@ -30,9 +32,10 @@ XCBOOT top BOTTOM sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 XMCHARGE top GATE VDDA top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * GATE PASS
-* Thick oxide for the same reason. The width sets a gate rise of about 1 ns at ff, so the sampled
-* node keeps up after a full-scale step and no gate-drain pair exceeds the supply.
-XMPASS GATE pass_gate top top sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* Thick oxide for the same reason. At 1.5 um the gate charge current through the bottom-plate
+* ground switch is half that of 3 um, and at turn-off less of the top plate's charge follows the
+* falling gate, which had pulled the pass gate 0.16 V below ground at ss, -40 C, 1.98 V.
+XMPASS GATE pass_gate top top sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.75 as=0.75 pd=4 ps=4
 XMPASS_OFF pass_gate CLKON VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; high threshold, it leaks into the floating dummy network
 XMPASS_START pass_gate CLKON BOTTOM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wins over the pull-up at turn-on
 XMPASS_TRACK pass_gate GATE BOTTOM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

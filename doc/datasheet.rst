@@ -78,9 +78,15 @@ A conversion frame is 12 clock cycles in either mode. Cycle k runs from rising e
    * - Event
      - Time
      - Action
+   * - return
+     - r0
+     - JOIN opened and the dummy turned off half a cycle earlier. The DAC returns to mid while TOP floats, so the input supplies none of its charge.
    * - track
      - r0 to r1
-     - The DAC is at mid and both comparator inputs sit at VTRIP. The main switch and the aux T/H follow VIN.
+     - Both comparator inputs sit at VTRIP and the aux T/H follows VIN.
+   * - main on
+     - f0 to r1
+     - The main switch closes on the new input (SAMPLE) and takes TOP from the last sample to VIN.
    * - sample
      - r1
      - The main switch and the aux T/H open. The input is sampled here.
@@ -104,7 +110,7 @@ EN is synchronised by two flip-flops. A wake frame of 12 cycles follows with no 
 
 LP is taken at the start of a frame, so the frame in progress always finishes in its own mode. The clock must change rate together with LP. The power bench switches both at a frame boundary without a discarded frame and checks the codes of the frames that follow.
 
-When EN falls the controller stops at once. TRACK, HOLD and JOIN clear, so both switches open and the conversion in progress is abandoned without a VALID. The DAC code is held for at least half a cycle, until the dummy is off, and then returns to mid, and DOUT clears to 0. While EN is low TOP floats and the preamp bias is off.
+When EN falls the controller stops at once. TRACK, SAMPLE, HOLD and JOIN clear, so both switches open and the conversion in progress is abandoned without a VALID. The DAC code is held until the front end reports the dummy off on RELEASED, one slow stage after its gate has fallen, and the DAC then parks at mid and DOUT clears to 0 without the clock. The clock may therefore stop at any time after EN falls. While EN is low TOP floats and the preamp bias is off.
 
 Electrical characteristics
 --------------------------

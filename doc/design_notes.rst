@@ -20,6 +20,9 @@ Front end
 - **Regular-Vt pfets there cost the slow corner.** pfet_01v8 1/0.15 for both gives 0.262 mV at ff, 1.62 V, 105 C, but 0.421 mV at ss_cold (both schematic), with the 1.04 V input out of line. Near 1 V at ss, -40 C and 1.62 V only the lvt pfet conducts (64 uS, against 7 uS for pfet_01v8 and 0.05 uS for the lvt nfet). The drawn DRIVE window is 5.5 ns, and a probe of the extracted netlist leaves node B 100 to 150 mV short of aux at 1.0 and 1.1 V.
 - **A well on the boost plate passes both corners but overstresses the pfets.** With both pfets' n-well on the dummy bootstrap's plate, and JOIN reaching TOP through an nfet on the dummy gate, the spread is 0.417 mV at ff, 1.62 V, 105 C and 0.244 mV at ss_cold (schematic). At ff_hot (1.98 V) those pfets then see 2.07 V from gate to well while off, which is over the 1.98 V limit. Neither change is kept. The node-B switches need an off state that does not rely on VDDA being above the input, such as nfets with boosted gates like the main switch, and that is a redesign of node B's switching. The crossing is kept as the row ``sampler_spread_fast_low_supply`` of ``signoff/frontend.toml`` and stays pending until node B's switches are redesigned.
 
+- **The main switch closed before the DAC was back at mid.** With one TRACK phase the main switch was on while the DAC returned, and the input's 100 ohm could not supply the DAC's charge, so a low input after a low code took TOP below ground. The main switch now has a phase of its own (SAMPLE, f0 to r1) and the DAC returns at r0 while TOP floats. The aux T/H and the comparator's resets keep TRACK, because neither touches TOP and both need the whole cycle at ss_cold. The front end also reports on RELEASED (a buffered copy of dummy_d1) that the dummy is off, which lets the controller park the DAC after EN falls without the clock.
+- **Phase edges over VDDA at 1.98 V.** The slow stages driven by a fast phase edge had 0.84/0.5 um pfets, whose channel charge lifted the output about 60 mV over VDDA as they turned off, and HOLD in the middle of the drive_b stack was lifted to 2.047 V when its channel rose at f1. Those pfets are now 0.42/0.25 um (same ratio) and HOLD sits at the bottom of the stack. The bootstrap's gate pass went from 3 to 1.5 um and its bottom-plate ground switch from 2/0.5 to 2/0.25 um, and node B's ground switch from 1/0.5 to 0.42/0.5 um, which took the main plate's dip at turn-on from -0.097 to about -0.05 V. The front end's worst pair at ff_hot went from 2.100 to 2.063 V (whole converter, schematic), still over the limit (``doc/stress_attempts.rst``, attempt 7).
+
 Front-end layout
 ----------------
 
@@ -44,6 +47,8 @@ Comparator
 - **Tail current 24 uA instead of 30 uA.** The tail runs at a lower drain voltage than the bias diode. The bias resistor was shortened to 140 kohm, and the tail is taken as 27 uA.
 
 - **Offset search failed to converge at ss, 1.62 V, 105 C.** The StrongARM's reset edge lifts both preamp outputs by about 0.2 V, and the kick reaches both preamp gates through the pair's Cgd and the cross-coupled caps. The reference-side gate sits on its 1.15 pF hold cap and returns with the outputs, but the TOP-side gate is kicked by 35 mV and recovers through the join switches while the 48 kohm loads are still settling. With TOP held at VTRIP, the TOP-side gate is still 46 uV low at the next strobe and the preamp output is 2.7 mV off (comparator_offset probe at the crossing, fast mode, schematic). The first strobe of a frame follows no reset, so it flips about 0.28 mV below the other nine (0.34 mV at ss_cold, 0.03 mV at tt). The staircase search met the lower flip point at strobe 2 and the higher one later in the frame, and used up its ten runs. The hold is not the cause, because the reference-side gate moved by 5 uV when its reset opened and by 8 uV over the rest of the frame. The search now holds TOP at one level per run and bisects on the decision at the last strobe, in ten runs to a 25 uV bracket. It gives 0.29 mV (gain 9.4) in fast mode and 0.04 mV in low-power mode at the crossing, and 1.30 and 1.27 mV of sigma over 30 seeds at tt. The old gain figure differenced strobe 11 against strobe 2 and read 10.4 at ss_cold, where the new one reads 11.5. The step costs only the first decision of a conversion 0.2 to 0.25 LSB at ss, so the comparator was left as it is. A 1.7 um MIM from STB to each preamp output cut the step from 2.7 to 0.5 mV at the preamp output, but it moved the fast-mode flip point by -0.2 to -0.7 mV across tt, ss_cold and the crossing, and it was not kept.
+
+- **Preamp outputs over the rail at the latch reset.** Read from the simulated netlist, the stress measure now covers the preamp's input pair, and its drains reach 2.316 V at tt and 2.677 V at ff_hot (sequence benches, schematic). A saturated preamp output sits at VDDA through its 48 kohm load, and at the latch reset the StrongARM input device on it rides up with its floating tail and puts about 30 fC on it. Diodes between the outputs with the DEC reset pfets removed gave 1.862 V at tt but 2.017 V at ff_hot on a comparator rig, and were not kept. It is not mended (``doc/stress_attempts.rst``, attempt 8).
 
 SAR controller
 --------------
@@ -71,6 +76,11 @@ Whole converter
 - **Pedestal spread of 0.509 mV at ss, 1.62 V, -40 C with resistors and MIM low.** The bow comes from charge on TOP that does not scale with the input, and MIM low shrinks the DAC from 3.54 to 2.03 pF, so the same charge weighs 1.74 times as much as at ss_cold. With only the DAC's unit MIM widened to the high corner's value (3.46 fF) the crossing gives 0.306 mV, against 0.290 mV at ss_cold (pedestal bench, front end extracted). The front end's own error just before the comparator joins spreads by 0.05 mV, and the rest of the bow is made while the DAC takes TOP from the input to the trip point. We counted the charge that each group of devices on TOP gives up over that move. After a linear fit, the dummy switch accounts for 0.25 mV of the bow, the node-B network behind the front end's join switches for 0.19 mV and the comparator's join switches for 0.07 mV (0.16, 0.11 and 0.03 mV at ss_cold). Zeroing every diffusion junction on TOP brings the crossing to 0.359 mV, and setting the dummy's source to its drawn share alone brings it to 0.455 mV. The doubled dummy diffusion that the extraction reports (see the front-end layout notes) therefore costs about 0.05 mV here, although it moves the sampler's own figures by under 0.01 mV, because TOP stays at the input in the frontend_sample bench. Copying TOP onto node B during DRIVE made the bow larger (0.653 mV), so node B's lag of 28 to 88 mV is not the cause. In copies of the run netlists, a DAC unit of 1.07 um in place of 1.0 um gives 0.456 mV at the crossing and 0.261 mV at ss_cold (from 0.290 mV).
 
   The same unit gives 0.274 mV at tt (from 0.306 mV) and 0.184 mV at ff_hot (from 0.212 mV). It adds 11 to 14% to the DAC's capacitance across the corners (12% at nominal MIM), and about the same share to the reference charge per conversion and to the input's settling time constant. The array grows by 14%. The 2.71 pF load of the frontend_sample bench would then have to become 3.05 pF. The plan fixes the unit at 1.0 um, so the change waits for a review of the plan, and the crossing is listed in ``signoff/pending``.
+
+- **Frame start and stopped clock (sequence and restart benches, schematic).** With the DAC's return at r0 while TOP floats, TOP stayed above 0.14 V in every run at tt. The bottom-plate drivers are twice as wide, because on a floating TOP the drawn ones let TOP fall to -0.105 V at ss, -40 C, 1.98 V (0.106 V now, DAC alone). After EN fell with the clock then stopped, the controller held its low code, TOP leaked to the input, and the return at the restart took it to -0.525 V. The DAC now parks at mid once RELEASED rises, and nothing moves at the restart.
+- **The offset bench copied VTRIP through an ideal amplifier.** ``comparator_offset`` drove TOP from a VCVS that followed the live VTRIP. TOP is now driven from a bench source at the nominal trip point plus the level, through the input's 100 ohm onto the real DAC held at mid, so the offset includes VTRIP's own error against the DAC's target. The nominal offsets at tt did not move (-0.163 mV fast, -0.238 mV low power, schematic), and 5 seeds gave 1.19 and 1.23 mV of sigma.
+- **The sampler bench had stand-in loads.** ``frontend_sample`` now carries the real DAC held at mid and the comparator. With the comparator joined at f1, as in a conversion, the spread was 5.32 mV at tt, because the preamp's gate charge taken from TOP depends on the input and only returns when the DAC takes TOP back to the trip point. The bench therefore leaves the comparator's join open (0.137 mV). At ff, 1.62 V, 105 C the open pfet of that join then leaks a 1.6 V TOP into the floating preamp gate for the whole frame (20.5 mV, against 4.33 mV without the comparator), which a conversion does not do, because the gate joins TOP at f1 and keeps that charge.
+- **Held values were read while the latch strobed.** ``pedestal`` and ``sfdr`` averaged TOP from 23.2 to 23.45 clock periods, with CLK high. They now read in the CLK-low half before the next rising edge. At tt on the schematic (same run, both windows) the pedestal spread is 0.3606 mV in the old window and 0.3619 mV in the new one, and the SFDR 71.67 and 71.69 dB.
 
 CI and records
 --------------

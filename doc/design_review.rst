@@ -178,3 +178,48 @@ This review read the plan against the landed first cut and the remaining work (l
      - serious
      - The sequence bench converts 0.2, 0.2, 1.6, 1.6 and 0.2 V, so every pair of range ends follows each other. The dip is not mended. Returning the DAC to mid while TOP floats, with tracking from f0 to r1, would remove it and changes the frame.
      - ``device_stress`` in ``signoff/mahsar.toml`` (pending)
+
+Fourth review
+-------------
+
+This review read the built converter, with its front end drawn, against the requirements, and reported the findings below. Those listed here are the ones this revision takes up. The rest (node B's switches and TOP's capacitance, the extraction of the dummy's diffusion, the model's agreement, the controller's bench and power, CI on a system Python) are planned next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The stress measure read the front end and the bootstraps only and skipped unknown subcircuits, so the comparator's TOP-side pfet and the DAC's bottom-plate drivers, which TOP's dips reach too, were never judged.
+     - serious
+     - The device list comes from the netlist that was simulated: every 1.8 V device in the front end or with a terminal on TOP, a comparator input or a DAC plate, with its extracted name where the block is drawn. An unknown subcircuit, an unreadable line or a missing waveform fails the measure. The wider list found the comparator's preamp outputs over the rail at each latch reset (2.316 V at tt), not mended.
+     - ``tests/test_stress.py``, and every ``device_stress`` row (pending)
+   * - V2
+     - ss, -40 C, 1.98 V. Returning the DAC while TOP floats still took TOP to -0.105 V with the drawn drivers, and at ff_hot the main bootstrap's plate dip and phase-edge overshoot gave 2.07 to 2.10 V before any frame effect.
+     - serious
+     - The DAC returns at r0 while TOP floats, with drivers twice as wide (0.106 V on the DAC alone). The slow stages driven by fast edges, the drive_b stack, the gate pass and the ground switches were resized at the driven gates, which took the front end from 2.100 to 2.063 V at ff_hot. The rest is recorded as attempt 7.
+     - ``device_stress`` and ``device_stress_cold_high_supply`` (pending), ``doc/stress_attempts.rst``
+   * - V3
+     - ``comparator_offset`` drove TOP through a VCVS copying the live VTRIP, an ideal amplifier between two blocks that also hid VTRIP's disturbance.
+     - serious
+     - TOP is driven from a bench source at the nominal trip point plus the level through 100 ohm onto the real DAC held at mid.
+     - ``comparator_offset_sigma``, ``comparator_offset_sigma_low_power`` and ``comparator_offset_hot_low_supply``
+   * - V4
+     - ``frontend_sample`` loaded TOP with four MIM stand-ins and no comparator.
+     - serious
+     - The real DAC held at mid and the comparator load it, with the comparator's join left open, because a joined preamp gate returns its charge only when a conversion takes TOP back to the trip point.
+     - ``sampler_spread`` and ``sampler_offset`` in ``signoff/frontend.toml``
+   * - V5
+     - ``pedestal`` and ``sfdr`` read TOP while CLK was high and the latch strobed.
+     - minor
+     - Both read in the CLK-low half. Both windows were recorded once at tt (``doc/design_notes.rst``).
+     - ``pedestal_spread``, ``sfdr``
+   * - V14
+     - (a) Tracking the main switch from f0 to r1 on the one TRACK net would halve the aux T/H's window and the comparator's resets. (b) Slowing the phase chain against the overshoot would not fit DRIVE's 5.5 ns at ss_cold. (d) EN falling late and the clock then stopping leaves TOP with a low code's charge, and the return at the restart takes it to about -0.5 V. Finely split stress decks would push CI past 60 minutes.
+     - serious
+     - (a) The main switch has its own phase, SAMPLE, and the aux T/H and the resets keep TRACK. (b) The overshoot was taken on at the driven gates, with the chain's delays kept. (d) The front end reports RELEASED once the dummy is off, and the controller parks the DAC at mid on it with EN low, without the clock. The stress cases run on two decks per corner and the restart on a third.
+     - ``tests/logic`` (the clock stopped as EN falls), ``device_stress_restart`` (pending), ``switch_conduction``, ``wake_up``

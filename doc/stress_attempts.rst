@@ -1,7 +1,7 @@
 Device stress attempts
 ======================
 
-The ``device_stress`` row holds every front-end device pair (gate to source, gate to drain, drain to source) at or below 1.98 V over the ``sequence`` bench. At ff_hot and at the cold high-supply crossing VDDA itself is 1.98 V, so a node between the rails has no margin, and any edge that rings past a rail or any node that leaves the rails misses the row.
+The ``device_stress`` rows hold every 1.8 V device pair (gate to source, gate to drain, drain to source, the junctions, and gate to bulk while the channel is off) at or below 1.98 V. The devices are those in the front end or with a terminal on TOP, on a comparator input or on a DAC bottom plate, read from the netlist that was simulated. Attempts 1 to 5 judged the front end alone. At ff_hot and at the cold high-supply crossing VDDA itself is 1.98 V, so a node between the rails has no margin, and any edge that rings past a rail or any node that leaves the rails misses the row.
 
 What the sequence bench shows
 -----------------------------
@@ -97,10 +97,68 @@ In the sequence bench the return after EN falls then stayed above 0.160 V, but t
 
 With the drawn drivers and the sequence bench's new inputs, the CI run of commit a0351fd (front end extracted) gives 1.916 V at tt, 1.851 V at ss_cold, 2.133 V at ff_hot and 2.151 V at ss, -40 C, 1.98 V.
 
+Attempt 6, the frame
+--------------------
+
+The DAC now returns to mid at r0, half a cycle after JOIN has opened and the dummy has turned off, while TOP floats. The main switch has a phase of its own (SAMPLE, f0 to r1) and closes on the new input only after the return, while the aux T/H and the comparator's input resets keep TRACK (r0 to r1). The bottom-plate drivers are twice as wide, so that the holding halves keep their plates while the others swing. On the DAC alone with a floating TOP and every N half returned by buf_1 cells, TOP's minimum is 0.106 V at ss, -40 C, 1.98 V (-0.105 V with the drivers as drawn before) and 0.210 V at ff_hot (schematic, scratch runs). A third of the width again gives 0.180 V, which was not taken, because wider drivers load the controller's cells.
+
+EN falling late with the clock then stopped is mended in the controller. The front end reports on RELEASED that the dummy has been off for one slow stage, and with EN low the DAC parks at mid on that signal without the clock. The ``restart`` bench (EN falls in cycle 10 at 0.2 V, the clock stops for 2 us while a bench resistor lets TOP leak to the input, then restarts) shows the difference at tt on the schematic front end. The controller as it was held its low code through the stop and took TOP to -0.525 V at the restart (2.325 V on JOIN's pfet, gate to source). The new controller parks the DAC within a few nanoseconds of EN falling, TOP goes from 0.886 to 0.146 V and then 0.19 V, and nothing moves at the restart.
+
+In the new sequence benches TOP never went below 0.14 V at tt. The front end's worst pair there is 1.895 V (XMDRIVE_P, gate to drain), and the DAC's 1.869 V.
+
+Attempt 7, the phase edges and plates at 1.98 V
+-----------------------------------------------
+
+The remaining front-end pairs over 1.98 V at ff_hot and at ss, -40 C, 1.98 V come from edges and plate dips of tens of millivolts. We changed the driven gates and not the chain's delay:
+
+- The slow stages driven by a fast phase edge (XMTRACK1_P, XMHOLD1_P, XMDUMMYDELAY1_P, XMJOINDELAY1_P and the bootstrap's XMDELAY1_P) have a 0.42/0.25 um pfet in place of 0.84/0.5 um. The ratio and the delay are the same, and the channel charge that lifted the output about 60 mV over VDDA as the pfet turned off is a quarter.
+- HOLD sits at the bottom of the drive_b stack. In the middle its channel rose with the inner nodes at f1 and lifted HOLD, which the controller drives from an and2_0, to 2.047 V.
+- The bootstrap's gate pass is 1.5 um wide (was 3 um), which halves the gate charge current through the bottom-plate ground switch, and that switch is 2/0.25 um (was 2/0.5). The main bottom plate's dip at turn-on went from -0.097 to about -0.05 V, and the pass gate's dip at the main's turn-off at ss, -40 C, 1.98 V from -0.163 V to within the rails.
+- Node B's own ground switch is 0.42/0.5 um (was 1/0.5), so its channel charge at release is smaller.
+
+Two variants did not work. Two 0.42/0.25 um nfets in series in the slow stages put the channel charge on the inner node, which fell to -0.36 V (2.199 V at ff_hot and 2.357 V at ss, -40 C, 1.98 V). The narrower gate pass alone left node B's release dip at -0.112 V, because that dip comes from the ground switch's own charge.
+
+In the whole converter (short deck of three frames, schematic) the front end's worst pair went from 2.100 to 2.063 V at ff_hot and from 2.143 to 2.059 V at ss, -40 C, 1.98 V. What is left is HOLD's own edge from its and2_0 (2.059 V at f11 and -0.05 V at r1, on a net that carries only the front end's gates), node B at -0.075 V after its ground switch releases in the 1.6 V frame, and overshoots of 20 to 40 mV on the inverters of the phase logic, on SAMPLE and on JOIN. The sampler spread stayed at 0.119, 0.102 and 0.208 mV and the pedestal spread moved from 0.335 to 0.340 mV at ss_cold and from 0.268 to 0.280 mV at ff_hot (schematic).
+
+Attempt 8, the comparator's preamp outputs
+------------------------------------------
+
+The device list now comes from the simulated netlist, and it takes in the comparator's input pair. Its drains, the preamp outputs PREN and PREP, leave the rails at every corner: 2.316 V at tt and 2.677 V at ff_hot in the sequence benches. When the preamp is saturated in the first decisions of a frame, one output sits at VDDA through its 48 kohm load. At the latch reset the StrongARM's reset pfets pull its internal nodes up, and the input device whose gate is that output is on, so its channel and the latch tail rise from about 0 to 1.2 V and its gate-channel capacitance (about 27 fF) puts about 30 fC on the output, which carries about 55 fF. The kick was always there. The old measure did not read the comparator.
+
+We tried three changes on a comparator rig of our own (TOP on 2.7 pF through 100 ohm, fast and low-power mode), none of them kept:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Change
+     - tt (V)
+     - ff_hot (V)
+     - ss, -40 C, 1.98 V (V)
+   * - comparator as drawn
+     - 2.374
+     - 2.730
+     - 2.544
+   * - two lvt diodes between PREN and PREP, DEC reset pfets at 0.42/0.15 um
+     - 1.946
+     - 2.101
+     - not run
+   * - the same diodes, DEC reset pfets removed (the DEC nodes reset through the latch pfets)
+     - 1.862
+     - 2.017
+     - 2.027
+   * - the same with 6 x 6 um of MIM on the bias node against the EN edge
+     - not run
+     - 2.012
+     - not run
+
+The figures are the preamp outputs' peaks. The best variant costs no power and kept the offset (0.83 mV sigma over 10 seeds at tt in fast mode), but it still leaves the rails at 1.98 V, and the rig showed the comparator's logic over the limit as well (2.09 V from drain to source on a wake-latch stack device at tt, 2.30 V at ss, -40 C, 1.98 V), from edges that no change inside the comparator removes. The way left is to take the latch's input pair off a floating tail (clocked switches between the input drains and the latch, with the sources on VSS) together with the clamp, which has not been tried.
+
 Where the mend lies
 -------------------
 
-- At ff_hot the phase nets' overshoot must shrink to a few tens of millivolts. Slower phase edges in the local phase logic would do that, but they take time from the sampling window at ss_cold, so the change needs the sampling budget reworked with it. It has not been simulated.
-- At the cold high-supply crossing, and at ff_hot once a low input follows a low code, the DAC's return to mid must not pull TOP past a rail while the main switch is on. The return would have to happen while TOP floats, before TRACK, with drivers strong enough to hold their plates (attempt 5), and tracking would move to f0 to r1, which one half cycle allows at ss_cold. It changes the frame and every bench that drives the frame's phases itself, and it has not been built.
+- The frame and the park (attempt 6) removed TOP's dips below ground, at the frame start and after a stopped clock.
+- The front end's edges at 1.98 V (attempt 7) are down to about 2.06 V. What is left needs the controller's phase outputs to reach the front end through cells that hold their nets, and node B's ground release to put less charge on it.
+- The comparator's preamp outputs (attempt 8) need the latch's input pair moved off its floating tail.
 
-Both rows stay in ``signoff/pending`` with these figures until that work is done.
+The rows stay in ``signoff/pending`` with these figures until that work is done.

@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # An nfet below a pfet on one gate strip, which gets its contact in the channel
-# on the left. Either device may be left out.
+# on the left. Either device may be left out. A shorter pfet takes the strip at its
+# own length above the contact.
 proc column {x nname ntype nw nl pname ptype pw pl} {
     global nfet_top pfet_bottom input_y
     set l [expr {$nname ne "" ? $nl : $pl}]
@@ -9,7 +10,13 @@ proc column {x nname ntype nw nl pname ptype pw pl} {
     if {$pname ne ""} { mos $pname $ptype $x $pw $pl }
     set bottom [expr {$nname ne "" ? $nfet_top : $input_y}]
     set top [expr {$pname ne "" ? $pfet_bottom : $input_y}]
-    rect poly [expr {$x - $l / 2.0}] $bottom [expr {$x + $l / 2.0}] $top
+    if {$nname ne "" && $pname ne "" && $pl < $nl} {
+        set step [expr {$input_y + 0.165}]
+        rect poly [expr {$x - $nl / 2.0}] $bottom [expr {$x + $nl / 2.0}] $step
+        rect poly [expr {$x - $pl / 2.0}] $step [expr {$x + $pl / 2.0}] $top
+    } else {
+        rect poly [expr {$x - $l / 2.0}] $bottom [expr {$x + $l / 2.0}] $top
+    }
     polycontact [expr {$x - $l / 2.0 - 0.145}] $input_y
 }
 
@@ -46,10 +53,10 @@ load bootstrap
 
 # LOGIC COLUMNS
 column 8.6 XMINV_N nfet_01v8 1 0.15 XMINV_P pfet_01v8 2 0.15 ;# CLKON inverter for the pull-down
-column 9.8 XMDELAY1_N nfet_01v8 0.42 0.5 XMDELAY1_P pfet_01v8 0.84 0.5 ;# long channels for slow edges
+column 9.8 XMDELAY1_N nfet_01v8 0.42 0.5 XMDELAY1_P pfet_01v8 0.42 0.25 ;# long nfet channel for slow edges
 column 11.3 XMDELAY2_N nfet_01v8 0.42 0.5 XMDELAY2_P pfet_01v8 0.84 0.5
 column 12.6 XMGROUNDON_N nfet_01v8 0.42 0.15 XMGROUNDON_P pfet_01v8 0.84 0.15 ;# drives one gate only
-column 13.95 XMGROUND nfet_01v8 2 0.5 "" "" 0 0 ;# long channel for low leakage off the plate
+column 13.95 XMGROUND nfet_01v8 2 0.25 "" "" 0 0
 column 15.25 XMPASS_START nfet_01v8 1 0.15 XMPASS_OFF pfet_01v8_hvt 0.42 0.15 ;# start wins over the hvt pull-up
 column 16.3 XMPASS_TRACK nfet_01v8 0.42 0.15 "" "" 0 0 ;# only holds the pass gate
 column 17.35 XMOFF1 nfet_01v8 2 0.15 "" "" 0 0 ;# two halves of the 4 um pull-down
@@ -77,6 +84,7 @@ foreach name {XMINV_P XMDELAY1_P XMDELAY2_P XMGROUNDON_P XMPASS_OFF} { to_rail $
 foreach {nname pname} {XMINV_N XMINV_P XMDELAY1_N XMDELAY1_P XMDELAY2_N XMDELAY2_P
                        XMGROUNDON_N XMGROUNDON_P XMPASS_START XMPASS_OFF} {
     wire m1 0.23 [right $nname] [middle $nname] [right $nname] [middle $pname]
+    wire m1 0.23 [right $nname] [middle $pname] [right $pname] [middle $pname]
 }
 foreach {from to} {XMDELAY1_N XMDELAY2_N XMDELAY2_N XMGROUNDON_N XMGROUNDON_N XMGROUND} {
     wire m1 0.23 [right $from] $input_y [left $to] $input_y
@@ -155,29 +163,33 @@ pin GATE m2 24.95 0 25.55 0.5
 
 # GATE STRAP
 rect m3 24.85 2.95 25.65 15.0
-foreach y [list 3.2 $track(gate) 11.95 14.75] { via via2 25.25 $y }
+foreach y [list 3.2 $track(gate) 14.75] { via via2 25.25 $y }
 
 # RECHARGE AND GATE PASS
 # Both thick pfets sit in one n-well on the boosted plate, their guard rings sharing
-# an edge. Fingers of 2 and 1.5 um keep both rings the same width.
+# an edge. Two fingers each keep both rings the same width. GATE leaves the pass
+# device's middle drain below the outer contacts, which sit high to make room.
 set thick_x 22.8
-set pass_y 12.3
+set pass_y 12.675
 set charge_y 16.07
-place XMPASS [generate pfet_g5v0d10v5 w 1.5 l 0.5 nf 2 guard 1] $thick_x $pass_y
+set gate_y 12.42
+place XMPASS [generate pfet_g5v0d10v5 w 0.75 l 0.5 nf 2 guard 1] $thick_x $pass_y
 place XMCHARGE [generate pfet_g5v0d10v5 w 2 l 0.5 nf 2 guard 1] $thick_x $charge_y
 
-via via1 $thick_x 11.95
-wire m2 0.3 $thick_x 11.95 25.25 11.95
-foreach x [list [expr {$thick_x - 0.79}] [expr {$thick_x + 0.79}]] { stack $x 12.7 {via1 via2} }
+via via1 $thick_x $gate_y
+wire m2 0.3 $thick_x $gate_y 25.25 $gate_y
+via via2 25.25 $gate_y
+foreach x [list [expr {$thick_x - 0.79}] [expr {$thick_x + 0.79}]] { stack $x 12.9 {via1 via2} }
 stack $thick_x 15.67 {via1 via2}
-via mcon $thick_x [expr {$pass_y + 1.76}]
-stack $thick_x [expr {$pass_y + 1.76}] {via1 via2}
+via mcon $thick_x [expr {$pass_y + 1.385}]
+stack $thick_x [expr {$pass_y + 1.385}] {via1 via2}
 rect m3 [expr {$thick_x - 0.95}] 12.5 [expr {$thick_x + 0.95}] 15.87
 
-wire m1 0.23 [expr {$thick_x - 0.625}] [expr {$pass_y - 1.07}] [expr {$thick_x + 0.625}] [expr {$pass_y - 1.07}]
-via via1 [expr {$thick_x - 0.5}] [expr {$pass_y - 1.07}]
-wire m2 0.14 20.45 $track(pass_gate) 20.45 [expr {$pass_y - 1.07}]
-wire m2 0.14 20.45 [expr {$pass_y - 1.07}] [expr {$thick_x - 0.5}] [expr {$pass_y - 1.07}]
+set pass_gate_y [expr {$pass_y - 0.695}]
+wire m1 0.23 [expr {$thick_x - 0.625}] $pass_gate_y [expr {$thick_x + 0.625}] $pass_gate_y
+via via1 [expr {$thick_x - 0.5}] $pass_gate_y h
+wire m2 0.14 20.45 $track(pass_gate) 20.45 $pass_gate_y
+wire m2 0.14 20.45 $pass_gate_y [expr {$thick_x - 0.5}] $pass_gate_y
 
 wire m1 0.23 [expr {$thick_x - 0.625}] [expr {$charge_y - 1.32}] [expr {$thick_x + 0.625}] [expr {$charge_y - 1.32}]
 via via1 [expr {$thick_x + 0.5}] [expr {$charge_y - 1.32}]

@@ -128,7 +128,7 @@ rect m1 1.005 [expr {$py - 1.35}] 1.315 [expr {$py - 0.705}]
 rect m1 1.005 [expr {$py - 1.35}] 4.23 [expr {$py - 1.12}]
 
 # NODE B GROUND
-device XMNODEB_GROUND nfet_01v8 7.2 2.0 w 1 l 0.5 nf 1 guard 0
+device XMNODEB_GROUND nfet_01v8 7.2 2.0 w 0.42 l 0.5 nf 1 guard 0
 via via1 6.805 2.0
 rect m2 6.675 1.87 6.935 3.58
 via via1 6.805 3.45
@@ -201,27 +201,33 @@ fanout track_on 5.75 [level track_on]
 rect m1 5.635 -9.84 5.865 [level track_on]
 rect m1 5.455 -9.84 5.865 -9.61
 fanout nodeb_ground 7.2 [level nodeb_ground]
-rect m1 7.085 [level nodeb_ground] 7.315 1.34
+rect m1 7.085 [level nodeb_ground] 7.315 1.63
 
 # CLOCKS
-# TRACK enters beside HOLD and JOIN and runs to the main bootstrap over the top of the cell,
-# so that no clock passes near TOP. A VDDA shield on metal4 runs between it and the
-# bootstraps, because unshielded its falling edge reached the main boost plate through
-# 2.4 fF and cost 0.5 mV of offset. dummy_on climbs the right-hand side.
+# TRACK, HOLD, JOIN and RELEASED continue the phase logic's channel to the right-hand edge.
+# SAMPLE enters above them and runs to the main bootstrap over the top of the cell, so that
+# no clock passes near TOP. A VDDA shield on metal4 runs between it and the bootstraps,
+# because unshielded the main bootstrap's clock reached its boost plate through 2.4 fF
+# and cost 0.5 mV of offset. dummy_on climbs the right-hand side.
 set track_y [level track_on]
 set over [expr {$boot_y + 31.0}]
 set west [expr {$left + 0.3}]
-rect m2 [expr {$phase_x + 35.9}] [expr {$track_y - 0.15}] $right [expr {$track_y + 0.15}]
-stack 45.0 $track_y {via2 via3}
-rect m4 44.75 $track_y 45.25 [expr {$over + 0.25}]
+proc edge {net} {
+    global track_y
+    return [expr {$track_y + 0.5 * [lsearch {TRACK HOLD JOIN RELEASED SAMPLE} $net]}]
+}
+foreach net {TRACK HOLD JOIN RELEASED} {
+    rect m2 [expr {$phase_x + 35.9}] [expr {[edge $net] - 0.15}] $right [expr {[edge $net] + 0.15}]
+}
+
+set sample_y [edge SAMPLE]
+rect m2 44.86 [expr {$sample_y - 0.15}] $right [expr {$sample_y + 0.15}]
+stack 45.0 $sample_y {via2 via3}
+rect m4 44.75 $sample_y 45.25 [expr {$over + 0.25}]
 rect m4 [expr {$west - 0.25}] [expr {$over - 0.25}] 45.25 [expr {$over + 0.25}]
 rect m4 [expr {$west - 0.25}] [expr {$boot_y + 3.75}] [expr {$west + 0.25}] [expr {$over + 0.25}]
 stack $west [expr {$boot_y + 3.75}] {via2 via3}
 rect m2 [expr {$west - 0.14}] [expr {$boot_y + 3.6}] -27.235 [expr {$boot_y + 3.9}]
-foreach net {HOLD JOIN} {
-    set y [expr {$track_y + 0.5 * [lsearch {TRACK HOLD JOIN} $net]}]
-    rect m2 [expr {$phase_x + 35.9}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-}
 
 set exit [expr {$phase_x + 27.93}]
 rect m2 [expr {$exit - 0.15}] [expr {$phase_y + 22.0}] [expr {$exit + 0.15}] [expr {$boot_y + 3.9}]
@@ -261,12 +267,12 @@ rect m1 3.685 -14.7 3.915 -14.02
 # PORTS
 pin VIN m2 $left 0.395 [expr {$left + 0.5}] 0.755 1
 pin TOP m2 0.065 $bottom 0.415 [expr {$bottom + 0.5}] 2
-foreach {net index} {TRACK 3 HOLD 4 JOIN 5} {
-    set y [expr {$track_y + 0.5 * ($index - 3)}]
+foreach {net index} {TRACK 3 SAMPLE 4 HOLD 5 JOIN 6 RELEASED 7} {
+    set y [edge $net]
     pin $net m2 [expr {$right - 0.5}] [expr {$y - 0.15}] $right [expr {$y + 0.15}] $index
 }
-pin VDDA m1 -1.335 [expr {$boot_y + 28.4}] 1.335 [expr {$boot_y + 29.0}] 6
-pin VSS m1 $left $bottom [expr {$left + 0.5}] [expr {$bottom + 0.6}] 7
+pin VDDA m1 -1.335 [expr {$boot_y + 28.4}] 1.335 [expr {$boot_y + 29.0}] 8
+pin VSS m1 $left $bottom [expr {$left + 0.5}] [expr {$bottom + 0.6}] 9
 
 # CHECK AND WRITE
 select top cell

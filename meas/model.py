@@ -304,7 +304,10 @@ class Bench:
         if gain <= 1:
             raise BenchError(f"preamp gain {gain:.3g} in the noise run")
         noise = self.printed(output, "preamp_noise") / gain
-        return offset, noise, self.printed(output, "vtrip_v"), gain
+
+        # The offset run takes the flip point from the nominal trip point, so VTRIP's own error is
+        # already in the offset, and the model's trip point must be the nominal one.
+        return offset, noise, self.centre, gain
 
     # DAC
     def dac(self):

@@ -9,10 +9,9 @@ AHEAD = 0.2e-9
 LSB = 1.4 / 1024
 NEAR_TRIP = 16 * LSB
 NODES = {
-    "source": "v(vsource)", "top": "v(xadc.top)", "aux": "v(xadc.xfrontend.aux)",
-    "node_b": "v(xadc.xfrontend.node_b)", "gate": "v(xadc.xcomparator.inp)",
-    "reference": "v(xadc.xcomparator.inn)", "trip": "v(xadc.vtrip)",
-    "track": "v(xadc.track)", "join": "v(xadc.join)", "strobe": "v(xadc.strobe)", "supply": "v(vdda)",
+    "source": "vsource", "top": "xadc.top", "aux": "xadc.xfrontend.aux", "node_b": "xadc.xfrontend.node_b",
+    "gate": "xadc.xcomparator.inp", "reference": "xadc.xcomparator.inn", "trip": "xadc.vtrip",
+    "track": "xadc.track", "join": "xadc.join", "strobe": "xadc.strobe", "supply": "vdda",
 }
 
 

@@ -1,4 +1,6 @@
+import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -6,136 +8,230 @@ import numpy as np
 from meas.record import RecordError, print_figure, read_table, rising_edges
 
 THIN_OXIDE = "01v8"
-FRONTEND_CELLS = ["cells/frontend.spice", "cells/bootstrap.spice"]
-FRONTEND_PATH = "xadc.xfrontend"
-FRONTEND_NETS = ["vin", "xadc.top", "xadc.track", "xadc.hold", "xadc.join", "vdda", "0"]
+KIT_DEVICE = "sky130_fd_pr__"
+KIT_MODELS = "/libs.tech/"
+FRONTEND = "xadc.xfrontend"
+DAC = "xadc.xdac"
+TOP = "xadc.top"
+COMPARATOR_INPUTS = ("xadc.xcomparator.inp", "xadc.xcomparator.inn")
 ON_THRESHOLD = 0.3
+GROUND = ("0", "gnd")
+PLAIN_ELEMENTS = "abcdefghijklopqrstuvwyz"  # every element letter but MOS (m), OSDI (n) and subcircuit (x)
+WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""")
 
 
-def read_subcircuits(paths):
-    """Subcircuit name -> (ports, element lines), from SPICE files with continuations joined."""
-    circuits = {}
+class Netlist:
+    def __init__(self):
+        self.subcircuits = {}  # name -> (ports, element words)
+        self.elements = []  # top level
+
+
+# NETLIST READING
+def _logical_lines(path):
+    try:
+        with open(path, errors="replace") as handle:
+            raw = handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from error
+    lines = []
+    for line in raw:
+        text = re.sub(r";.*|\s\$\s.*", "", line).strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise RecordError(f"{path}: continuation with nothing before it")
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    return lines
+
+
+def read_netlist(paths, netlist=None, parents=()):
+    """Subcircuits and top-level elements of SPICE files, includes read in but the kit's model files.
+
+    As in ngspice, the first definition of a subcircuit is the one kept.
+    """
+    netlist = netlist or Netlist()
     for path in paths:
-        try:
-            with open(path) as handle:
-                raw = handle.read().splitlines()
-        except OSError as error:
-            raise RecordError(f"cannot read {path}: {error}") from error
-        lines = []
-        for line in raw:
-            text = line.split(";")[0].strip()
-            if not text or text.startswith("*"):
+        path = os.path.abspath(path)
+        inside, control = None, False
+        for line in _logical_lines(path):
+            words = WORD.findall(re.sub(r"\s*=\s*", "=", line.lower()))
+            first = words[0]
+            if first == ".control":
+                control = True
+            elif first == ".endc":
+                control = False
+            elif control:
                 continue
-            if text.startswith("+") and lines:
-                lines[-1] += " " + text[1:]
+            elif first.startswith(".inc"):
+                if len(words) < 2:
+                    raise RecordError(f"{path}: include without a file")
+                name = os.path.expandvars(line.split(None, 1)[1].strip().strip("'\""))
+                beside = os.path.join(os.path.dirname(path), name)
+                other = os.path.abspath(beside if os.path.exists(beside) else name)
+                if KIT_MODELS not in other and other not in parents:
+                    read_netlist([other], netlist, (*parents, path))
+            elif first == ".subckt":
+                if inside is not None:
+                    raise RecordError(f"{path}: .subckt {words[1] if len(words) > 1 else ''} inside {inside}")
+                if len(words) < 2:
+                    raise RecordError(f"{path}: .subckt without a name")
+                inside = words[1]
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+                body = []
+                if inside not in netlist.subcircuits:
+                    netlist.subcircuits[inside] = (ports, body)
+            elif first == ".ends":
+                if inside is None:
+                    raise RecordError(f"{path}: .ends outside a subcircuit")
+                inside = None
+            elif first.startswith("."):
+                continue
+            elif inside is not None:
+                if netlist.subcircuits[inside][1] is body:
+                    body.append(words)
             else:
-                lines.append(text)
-        current = None
-        for text in lines:
-            words = text.lower().split()
-            if words[0] == ".subckt":
-                current = words[1]
-                circuits[current] = ([w for w in words[2:] if "=" not in w], [])
-            elif words[0] == ".ends":
-                current = None
-            elif current is not None:
-                circuits[current][1].append(words)
-    return circuits
+                netlist.elements.append(words)
+        if inside is not None:
+            raise RecordError(f"{path}: .subckt {inside} has no .ends")
+    return netlist
 
 
-def flatten(circuits, top, prefix, nets):
-    """Thin-oxide MOS devices below top as (path, model, {d, g, s, b: node}), ngspice node names."""
-    if top not in circuits:
-        raise RecordError(f"subcircuit {top} not found")
-    ports, elements = circuits[top]
-    if len(ports) != len(nets):
-        raise RecordError(f"{top} has {len(ports)} ports, instance gives {len(nets)}")
-    mapping = dict(zip(ports, nets))
+# FLATTENING
+def flatten(netlist, elements=None, prefix="", nets=None, leave_out=()):
+    """Kit devices below the top level as (path, model, nodes), named as ngspice names them.
+
+    An instance of a subcircuit whose name starts with a stem in leave_out is passed over.
+    """
+    elements = netlist.elements if elements is None else elements
+    nets = nets or {}
 
     def node(name):
-        if name in mapping:
-            return mapping[name]
-        return "0" if name == "0" else f"{prefix}.{name}"
+        if name in nets:
+            return nets[name]
+        if name in GROUND:
+            return "0"
+        return f"{prefix}.{name}" if prefix else name
 
     devices = []
     for words in elements:
-        if not words[0].startswith("x"):
-            continue
-        positional = [w for w in words[1:] if "=" not in w]
-        model, terminals = positional[-1], positional[:-1]
-        if model.startswith("sky130_fd_pr__") and "fet" in model:
-            if len(terminals) != 4:
-                raise RecordError(f"{words[0]} in {top} has {len(terminals)} terminals")
-            if THIN_OXIDE in model:
-                devices.append((f"{prefix}.{words[0]}", model, dict(zip("dgsb", map(node, terminals)))))
-        elif model in circuits:
-            devices += flatten(circuits, model, f"{prefix}.{words[0]}", [node(t) for t in terminals])
+        name, letter = words[0], words[0][0]
+        where = f"{prefix}.{name}" if prefix else name
+        if letter == "x":
+            positional = [word for word in words[1:] if "=" not in word and word != "params:"]
+            if len(positional) < 2:
+                raise RecordError(f"cannot read instance {where}: {' '.join(words)}")
+            model, terminals = positional[-1], positional[:-1]
+            if model.startswith(KIT_DEVICE):
+                if "fet" in model and len(terminals) != 4:
+                    raise RecordError(f"MOS device {where} has {len(terminals)} terminals")
+                devices.append((where, model, [node(terminal) for terminal in terminals]))
+            elif model.startswith(tuple(leave_out)):
+                continue
+            elif model in netlist.subcircuits:
+                ports, body = netlist.subcircuits[model]
+                if len(ports) != len(terminals):
+                    raise RecordError(f"{where} gives {len(terminals)} nets to {model}, which has {len(ports)} ports")
+                inner = dict(zip(ports, map(node, terminals)))
+                devices += flatten(netlist, body, where, inner, leave_out)
+            else:
+                raise RecordError(f"{where} instantiates {model}, which no file defines")
+        elif letter in ("m", "n"):
+            raise RecordError(f"cannot read device {where}: the kit's MOS devices are subcircuit instances")
+        elif letter not in PLAIN_ELEMENTS:
+            raise RecordError(f"cannot read element {where}")
     return devices
 
 
+# DEVICE LIST
+def watched_devices(devices):
+    """Thin-oxide MOS devices inside the front end or with a terminal on TOP, a comparator input or a DAC plate."""
+    plates = {net for path, model, nodes in devices if path.startswith(DAC + ".") and "cap" in model
+              for net in nodes if net.startswith(DAC + ".")}
+    watched = {TOP, *COMPARATOR_INPUTS, *plates}
+    found = []
+    for path, model, nodes in devices:
+        if "fet" not in model or THIN_OXIDE not in model:
+            continue
+        if path.startswith(FRONTEND + ".") or watched & set(nodes):
+            found.append((path, model, dict(zip("dgsb", nodes))))
+    if not found:
+        raise RecordError("the netlist holds no thin-oxide device to watch")
+    return found
+
+
 def node_names(devices):
-    return sorted({n for _, _, terminals in devices for n in terminals.values() if n != "0"})
+    return sorted({node for _, _, terminals in devices for node in terminals.values() if node != "0"})
 
 
-def extracted_name(name, drawn=FRONTEND_PATH):
-    """Net name once the cell placed at drawn is simulated from its flat extraction (x1.n becomes x1_n)."""
-    if not name.startswith(drawn + "."):
-        return name
-    return drawn + "." + name[len(drawn) + 1:].replace(".", "_")
+# STRESS
+def worst_stress(devices, voltages, time=None):
+    """Largest voltage across any terminal pair of any device; gate-bulk counts only while the channel is off.
 
-
-def as_extracted(devices, drawn=FRONTEND_PATH):
-    return [(path, model, {pin: extracted_name(node, drawn) for pin, node in terminals.items()})
-            for path, model, terminals in devices]
-
-
-def frontend_devices():
-    """Thin-oxide front-end devices, named as the sequence bench sees the drawn front end."""
-    return as_extracted(flatten(read_subcircuits(FRONTEND_CELLS), "frontend", FRONTEND_PATH, FRONTEND_NETS))
-
-
-def worst_stress(devices, voltages):
-    """Largest voltage across any terminal pair of any device; gate-bulk counts only while the channel is off."""
-    worst = (0.0, None, None)
+    Returns (volts, device, pair, time of the peak).
+    """
+    if not devices:
+        raise RecordError("no device to judge")
+    length = len(next(iter(voltages.values())))
+    time = np.arange(length) if time is None else time
+    worst = (0.0, None, None, None)
     for path, model, terminals in devices:
         wave = {}
         for pin, name in terminals.items():
             if name == "0":
-                continue
-            if name not in voltages:
+                wave[pin] = np.zeros(length)
+            elif name in voltages:
+                wave[pin] = voltages[name]
+            else:
                 raise RecordError(f"no waveform for node {name} of {path}")
-            wave[pin] = voltages[name]
-        length = len(next(iter(voltages.values())))
-        wave = {pin: wave.get(pin, np.zeros(length)) for pin in "dgsb"}
         polarity = 1.0 if "nfet" in model else -1.0
         channel = np.maximum(polarity * (wave["g"] - wave["s"]), polarity * (wave["g"] - wave["d"])) > ON_THRESHOLD
         pairs = {"gs": wave["g"] - wave["s"], "gd": wave["g"] - wave["d"], "ds": wave["d"] - wave["s"],
                  "db": wave["d"] - wave["b"], "sb": wave["s"] - wave["b"],
                  "gb": np.where(channel, 0.0, wave["g"] - wave["b"])}
         for pair, difference in pairs.items():
-            peak = float(np.max(np.abs(difference)))
+            index = int(np.argmax(np.abs(difference)))
+            peak = float(abs(difference[index]))
             if peak > worst[0]:
-                worst = (peak, path, pair)
+                worst = (peak, path, pair, float(time[index]))
     return worst
 
 
 def main(argv):
+    parser = argparse.ArgumentParser(prog="stress")
+    parser.add_argument("record", nargs="?")
+    parser.add_argument("--netlist", help="the deck that was simulated (default: run.sp of the run)")
+    parser.add_argument("--from", dest="start", choices=("track", "zero"), default="track",
+                        help="open the window at the first TRACK rise or at time zero")
+    arguments = parser.parse_args(argv[1:])
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "sequence.txt")
+    record = arguments.record or os.path.join(folder, "sequence.txt")
+    deck = arguments.netlist or os.path.join(folder, "run.sp")
     try:
-        devices = frontend_devices()
+        devices = watched_devices(flatten(read_netlist([deck])))
         names = node_names(devices)
-        table = read_table(path, ["time", "v(xadc.track)"] + [f"v({name})" for name in names])
-        # Before the first TRACK, TOP floats at whatever the operating point gave it, so the window opens there.
-        supply = float(np.median(table["v(vdda)"]))
-        starts = rising_edges(table["time"], table["v(xadc.track)"], 0.5 * supply)
-        if not starts:
-            raise RecordError("the record holds no TRACK pulse")
-        keep = table["time"] >= starts[0]
-        voltages = {name: table[f"v({name})"][keep] for name in names}
-        print(f"window from {starts[0] * 1e9:.1f} ns")
-        peak, device, pair = worst_stress(devices, voltages)
-        print(f"worst device {device} pair {pair}")
+        table = read_table(record, ["time", "xadc.track", "vdda"])
+        time = table["time"]
+        start = time[0]
+        # Before the first TRACK, TOP floats at whatever the operating point gave it.
+        if arguments.start == "track":
+            starts = rising_edges(time, table["xadc.track"], 0.5 * float(np.median(table["vdda"])))
+            if not starts:
+                raise RecordError("the record holds no TRACK pulse")
+            start = starts[0]
+        keep = time >= start
+        voltages = {name: table[name][keep] for name in names if name in table}
+        print(f"{len(devices)} devices, window from {start * 1e9:.1f} ns")
+        blocks = {}
+        for entry in devices:
+            blocks.setdefault(".".join(entry[0].split(".")[:2]), []).append(entry)
+        for block, members in blocks.items():
+            peak, device, pair, when = worst_stress(members, voltages, time[keep])
+            print(f"worst in {block}: {peak:.3f} V, {device} {pair} at {when * 1e9:.2f} ns")
+        peak, device, pair, when = worst_stress(devices, voltages, time[keep])
+        print(f"worst device {device} pair {pair} at {when * 1e9:.2f} ns")
         print_figure("stress_max_v", peak)
     except RecordError as error:
         print(f"stress: {error}", file=sys.stderr)

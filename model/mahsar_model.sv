@@ -111,13 +111,17 @@ module mahsar_model (
 
   // CONTROLLER
   logic       decision = 1'b0;
-  logic       track, hold, join_top, strobe, lp_sync;
+  logic       track, sample, hold, join_top, strobe, lp_sync;
   logic [8:0] dacp, dacn;
 
+  // The front end reports its dummy off with HOLD low; the model has no delay there.
+  logic       released;
+  assign released = !hold;
+
   sar_logic logic_core (
-    .clk(clk), .en(en), .lp(lp), .decision(decision),
-    .track(track), .hold(hold), .join_top(join_top), .strobe(strobe), .lp_sync(lp_sync),
-    .dacp(dacp), .dacn(dacn), .dout(dout), .valid(valid)
+    .clk(clk), .en(en), .lp(lp), .decision(decision), .released(released),
+    .track(track), .sample(sample), .hold(hold), .join_top(join_top), .strobe(strobe),
+    .lp_sync(lp_sync), .dacp(dacp), .dacn(dacn), .dout(dout), .valid(valid)
   );
 
   // DAC
@@ -144,7 +148,7 @@ module mahsar_model (
     return pedestal_v + pedestal_gain * x + pedestal_second * x * x + pedestal_third * x * x * x;
   endfunction
 
-  always @(negedge track)
+  always @(negedge sample)
     charge = vin + pedestal(vin) + ktc_v * gauss() - dac_shift(dacp, dacn);
 
   always @* top = charge + dac_shift(dacp, dacn);

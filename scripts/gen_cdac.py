@@ -10,8 +10,8 @@ BITS = 9
 def driver_widths(bit):
     """NMOS and PMOS widths of a bottom-plate driver, scaled with the half it drives."""
     scale = 2 ** bit / 2 ** (BITS - 1)
-    n = max(0.42, round(4.0 * scale, 2))
-    p = max(0.84, round(8.0 * scale, 2))
+    n = max(0.42, round(8.0 * scale, 2))
+    p = max(0.84, round(16.0 * scale, 2))
     return n, p
 
 
@@ -29,7 +29,8 @@ def netlist():
     out.append("")
     out.append("* BOTTOM-PLATE DRIVERS")
     out.append("* Inverters between the references: DACP high puts its half at VREFL, DACN low puts its half at VREFH.")
-    out.append("* The MSB pair settles its 0.68 pF half in under 1 ns; widths halve with each bit down to the minimum.")
+    out.append("* Widths halve with each bit down to the minimum. At the return to mid TOP floats while half the")
+    out.append("* plates swing, and the holding halves must keep their plates, or TOP is dragged below ground.")
     for k in reversed(range(BITS)):
         n, p = driver_widths(k)
         ad, pd = diffusion(n)

@@ -22,14 +22,14 @@ def code(value):
 
 
 def control(name, bit, idle):
-    """PWL of one DAC control: mid from f0, the frame's decision from f2, in clock periods."""
+    """PWL of one DAC control: mid from r0, the frame's decision from f2, in clock periods."""
     points = [f"0 {idle}"]
     previous = idle
     for frame in range(FRAMES):
         start = 1 + 12 * frame
         decision = (code(sample(frame)) >> (bit + 1)) & 1
         level = "{vdd}" if decision else "0"
-        points.append(f"{{{start + 0.5}*tclk}} {previous} {{{start + 0.5}*tclk+0.2n}} {idle}")
+        points.append(f"{{{start}*tclk}} {previous} {{{start}*tclk+0.2n}} {idle}")
         points.append(f"{{{start + 2.5}*tclk}} {idle} {{{start + 2.5}*tclk+0.2n}} {level}")
         previous = level
     lines = [f"V{name} {name.lower()}_source 0 PWL("]

@@ -6,7 +6,7 @@ import pytest
 
 from meas import spectrum
 from meas.model import (
-    BenchError, code_difference, fit_polynomial, harmonic_terms, nominal_shift, read_harmonic_rows, run_model,
+    BOLTZMANN, Bench, BenchError, code_difference, fit_polynomial, harmonic_terms, nominal_shift, read_harmonic_rows, run_model,
     sndr, sine_levels, unit_mismatch,
 )
 from meas.pedestal import ideal_shift
@@ -165,6 +165,41 @@ def test_unit_mismatch_refuses_empty_or_bad_values():
         unit_mismatch({"u0": 1e-15, "u1": -1e-15}, {"mismatch_p0": (["u0"], 1)})
     with pytest.raises(RecordError):
         unit_mismatch({"u0": 1e-15}, {"mismatch_p0": ([], 1)})
+
+
+# COMPARATOR RUNS
+def comparator_bench(outputs):
+    bench = Bench.__new__(Bench)
+    bench.cells = {"comparator", "tripref", "cdac"}
+    bench.temp, bench.vdd = 25.0, 1.8
+    bench.vrefh, bench.vrefl = 1.6, 0.2
+    bench.centre = 0.9
+    bench.simulate = lambda name, body: outputs[name]
+    return bench
+
+
+def noise_output(vtrip):
+    check = math.sqrt(BOLTZMANN * 298.15 / 1e-12)
+    return (f"vtrip_v = {vtrip}\nreset_v = 0.001\ncheck_noise = {check}\n"
+            "preamp_gain = 10\npreamp_noise = 0.002\n")
+
+
+@pytest.mark.parametrize("vtrip", [0.8993, 0.9007])
+def test_comparator_keeps_the_nominal_trip_point(vtrip):
+    bench = comparator_bench({"model_comparator_offset": "offset_fast_mv = -0.35\n",
+                              "model_noise": noise_output(vtrip)})
+    offset, noise, trip, gain = bench.comparator()
+    assert offset == pytest.approx(-0.35e-3)
+    assert noise == pytest.approx(0.2e-3)
+    assert trip == pytest.approx(0.9)
+    assert gain == pytest.approx(10)
+
+
+def test_comparator_refuses_a_missing_offset():
+    bench = comparator_bench({"model_comparator_offset": "flip point outside the search window\n",
+                              "model_noise": noise_output(0.9)})
+    with pytest.raises(BenchError):
+        bench.comparator()
 
 
 # MODEL IN ICARUS

@@ -16,17 +16,24 @@ module sar_logic_tb;
   logic       en = 1'b0;
   logic       lp = 1'b0;
   logic       decision = 1'b0;
-  logic       track, hold, join_top, strobe, lp_sync, valid;
+  logic       track, sample, hold, join_top, strobe, lp_sync, valid;
   logic [8:0] dacp, dacn;
   logic [9:0] dout;
 
+  // FRONT END
+  // The dummy is off two slow stages after HOLD falls, and RELEASED follows one stage later.
+  localparam real RELEASE_DELAY = 6.0;
+  logic released;
+  assign #(RELEASE_DELAY) released = !hold;
+
   sar_logic dut (
-    .clk(clk), .en(en), .lp(lp), .decision(decision),
-    .track(track), .hold(hold), .join_top(join_top), .strobe(strobe),
+    .clk(clk), .en(en), .lp(lp), .decision(decision), .released(released),
+    .track(track), .sample(sample), .hold(hold), .join_top(join_top), .strobe(strobe),
     .lp_sync(lp_sync), .dacp(dacp), .dacn(dacn), .dout(dout), .valid(valid)
   );
 
-  always #(PERIOD / 2.0) clk = ~clk;
+  logic clock_running = 1'b1;
+  always #(PERIOD / 2.0) if (clock_running) clk = ~clk;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -40,9 +47,9 @@ module sar_logic_tb;
   endtask
 
   function automatic int count_unknown();
-    logic [33:0] outputs;
+    logic [34:0] outputs;
     int count = 0;
-    outputs = {track, hold, join_top, strobe, lp_sync, dacp, dacn, dout, valid};
+    outputs = {track, sample, hold, join_top, strobe, lp_sync, dacp, dacn, dout, valid};
     for (int i = 0; i < $bits(outputs); i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         count++;
@@ -56,7 +63,7 @@ module sar_logic_tb;
   real vin = 0.9;
   real held = 0.9;
 
-  always @(negedge track) held = vin;
+  always @(negedge sample) held = vin;
 
   function automatic real top_residue();
     real residue = held - 0.9;
@@ -105,11 +112,11 @@ module sar_logic_tb;
 
   task automatic check_frame(input bit high_phase);
     int cycle, frame, code, taken;
-    logic exp_track, exp_hold, exp_join, exp_strobe, exp_valid;
+    logic exp_track, exp_sample, exp_hold, exp_join, exp_strobe, exp_valid;
     logic [8:0] exp_dacp, exp_dacn;
 
     if (edges < FIRST) begin
-      if (track !== 1'b0 || hold !== 1'b0 || join_top !== 1'b0 || strobe !== 1'b0)
+      if (track !== 1'b0 || sample !== 1'b0 || hold !== 1'b0 || join_top !== 1'b0 || strobe !== 1'b0)
         fail("phase output high before the first frame");
       if (edges >= 3 && (dacp !== 9'h000 || dacn !== 9'h1ff))
         fail("DAC not at mid in the wake frame");
@@ -122,6 +129,7 @@ module sar_logic_tb;
     code = frame_codes[frame];
 
     exp_track = cycle == 0;
+    exp_sample = !high_phase && cycle == 0;
     exp_hold = high_phase ? cycle >= 1 : (cycle >= 1 && cycle <= 10);
     exp_join = high_phase ? cycle >= 2 : (cycle >= 1 && cycle <= 10);
     exp_strobe = high_phase && cycle >= 2;
@@ -135,12 +143,9 @@ module sar_logic_tb;
     else
       taken = high_phase ? cycle - 2 : cycle - 1;
 
+    // The DAC is back at mid from r0, half a cycle before the main switch closes
     exp_dacp = dac_bits(code, taken);
     exp_dacn = ~dac_bits(~code, taken);
-    if (cycle == 0 && high_phase && last_code >= 0) begin
-      exp_dacp = dac_bits(last_code, 9);
-      exp_dacn = ~dac_bits(~last_code, 9);
-    end
 
     if (!high_phase && cycle == 11 && frame >= 1) begin
       expected_dout = code[9:0];
@@ -150,6 +155,7 @@ module sar_logic_tb;
       last_code = code;
 
     if (track !== exp_track) fail($sformatf("track %b, frame %0d cycle %0d", track, frame, cycle));
+    if (sample !== exp_sample) fail($sformatf("sample %b, frame %0d cycle %0d", sample, frame, cycle));
     if (hold !== exp_hold) fail($sformatf("hold %b, frame %0d cycle %0d", hold, frame, cycle));
     if (join_top !== exp_join) fail($sformatf("join %b, frame %0d cycle %0d", join_top, frame, cycle));
     if (strobe !== exp_strobe) fail($sformatf("strobe %b, frame %0d cycle %0d", strobe, frame, cycle));
@@ -192,11 +198,12 @@ module sar_logic_tb;
   end
 
   // DAC MUST HOLD AFTER EN FALLS
+  // TOP must not move until the front end reports the dummy off.
   real en_fall = 0.0;
   logic watch_dac = 1'b0;
   always @(dacp or dacn)
-    if (watch_dac && $realtime - en_fall < PERIOD / 2.0)
-      fail($sformatf("DAC moved %0.2f ns after EN fell", $realtime - en_fall));
+    if (watch_dac && !released)
+      fail($sformatf("DAC moved %0.2f ns after EN fell, before RELEASED", $realtime - en_fall));
 
   task automatic start(input int frames);
     @(negedge clk);
@@ -209,7 +216,9 @@ module sar_logic_tb;
     repeat (FIRST + 12 * frames + 6) @(posedge clk);
   endtask
 
-  task automatic stop(input real offset);
+  // With halt set the clock stops as EN falls and restarts a microsecond later, so the DAC
+  // must reach mid without it.
+  task automatic stop(input real offset, input bit halt);
     logic [8:0] held_dacp, held_dacn;
     int pulses;
     #(offset);
@@ -219,16 +228,23 @@ module sar_logic_tb;
     en_fall = $realtime;
     watch_dac = 1'b1;
     en = 1'b0;
+    if (halt) clock_running = 1'b0;
     pulses = valid_pulses;
 
     #4;
-    if (track !== 1'b0 || hold !== 1'b0 || join_top !== 1'b0 || strobe !== 1'b0)
+    if (track !== 1'b0 || sample !== 1'b0 || hold !== 1'b0 || join_top !== 1'b0 || strobe !== 1'b0)
       fail("phase outputs not cleared at once by EN");
     if (dacp !== held_dacp || dacn !== held_dacn)
       fail("DAC code changed as EN fell");
 
-    #(PERIOD / 2.0);
+    #(RELEASE_DELAY);
+    if (dacp !== 9'h000 || dacn !== 9'h1ff) fail("DAC not at mid once the dummy is released");
+    if (dout !== 10'd0) fail("dout not cleared once the dummy is released");
     watch_dac = 1'b0;
+    if (halt) begin
+      #1000;
+      clock_running = 1'b1;
+    end
     repeat (3) @(posedge clk);
     #(SETTLE);
     unknown_outputs += count_unknown();
@@ -245,8 +261,8 @@ module sar_logic_tb;
     #(SETTLE);
     unknown_outputs += count_unknown();
     if (count_unknown() != 0)
-      $display("unknown outputs after reset: %b %b %b %b %b %b %b %b %b", track, hold, join_top,
-               strobe, lp_sync, dacp, dacn, dout, valid);
+      $display("unknown outputs after reset: %b %b %b %b %b %b %b %b %b %b", track, sample, hold,
+               join_top, strobe, lp_sync, dacp, dacn, dout, valid);
     if (dacp !== 9'h000 || dacn !== 9'h1ff || dout !== 10'd0 || valid !== 1'b0)
       fail("outputs not at their reset values");
 
@@ -260,12 +276,19 @@ module sar_logic_tb;
     join
 
     // EN falls during clk high, just before a rising edge, just after one
-    stop(SETTLE + 5.0);
+    stop(SETTLE + 5.0, 1'b0);
     start(4);
     @(negedge clk);
-    stop(PERIOD / 2.0 - 2.0);
+    stop(PERIOD / 2.0 - 2.0, 1'b0);
     start(4);
-    stop(3.0);
+    stop(3.0, 1'b0);
+
+    // EN falls in cycle 10 and the clock stops with it
+    start(2);
+    repeat (4) @(posedge clk);
+    stop(3.0, 1'b1);
+    start(2);
+    stop(3.0, 1'b0);
 
     if (valid_pulses != expected_pulses)
       fail($sformatf("%0d valid pulses, expected %0d", valid_pulses, expected_pulses));

@@ -1,3 +1,0 @@
-.subckt switch G D S VSS
-XM1 D G S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends switch

@@ -14,8 +14,8 @@ The input is sampled on the top plate (TOP) of a split-capacitor DAC by a bootst
             +--------------------------------------+        |
                                                    TOP --> comparator <-- VTRIP <-- tripref
                                                              | DECISION         (VREFH/VREFL divider)
- CLK, EN, LP ----------------------------------> sar_logic <-+
-                                                     +--> TRACK, HOLD, JOIN, STROBE, LP_SYNC
+ CLK, EN, LP ----------------------------------> sar_logic <-+--- RELEASED (front end)
+                                                     +--> TRACK, SAMPLE, HOLD, JOIN, STROBE, LP_SYNC
                                                      +--> DOUT[9:0], VALID
 ```
 
@@ -139,7 +139,9 @@ A conversion takes 12 clock cycles in both modes. Cycle k runs from rising edge 
 
 | Event | Time | Action |
 |---|---|---|
-| track | r0 to r1 | DAC at mid, both comparator inputs on VTRIP, main and aux switches on |
+| return | r0 | DAC back to mid while TOP floats, half a cycle after the dummy turned off |
+| track | r0 to r1 | both comparator inputs on VTRIP, aux switch on |
+| main on | f0 to r1 | main switch on (SAMPLE) |
 | sample | r1 | main and aux switches open |
 | join | f1 | node B leaves the aux hold node and joins TOP, the comparator's TOP side joins TOP |
 | decide | r2 to r11 | one strobe per cycle while CLK is high |
@@ -150,7 +152,7 @@ VALID pulses once for every completed conversion, also when the code repeats. DO
 
 EN must rise at least 4 us after VDDA, VDDD and the references are within range, so that VTRIP has settled. After EN rises the controller takes two clock edges to synchronise it, then runs a 12-cycle wake frame with no sampling, in which the comparator's bias comes on while both its inputs sit on VTRIP. The first frame after the wake frame is discarded (the bootstrap capacitors charge, and no VALID is given), so the first VALID comes 38 cycles after EN rises.
 
-EN falling clears TRACK, HOLD and JOIN at once and abandons the conversion. The DAC code is held for at least half a cycle more, until the dummy is off, and then returns to mid. DOUT clears to 0 and no VALID is given.
+EN falling clears TRACK, SAMPLE, HOLD and JOIN at once and abandons the conversion. The DAC code is held until the front end raises RELEASED, one slow stage after the dummy's gate is down, and then parks at mid without the clock. DOUT clears to 0 and no VALID is given. The clock may stop at any time after EN falls.
 
 Status
 ------
