@@ -72,7 +72,7 @@ CDOUT1 dout1 0 5f
 CDOUT0 dout0 0 5f
 CVALID valid 0 5f
 
-.tran 0.2n {(36.5+stop)*tclk}
+.tran {tclk/20} {(36.5+stop)*tclk}
 .control
 set num_threads=1
 run

@@ -25,7 +25,7 @@ RIN vsource vin {rin}
 
 .include benches/converter_rig.inc
 
-.tran 0.2n {56.5*tclk}
+.tran {tclk/20} {56.5*tclk}
 .control
 set num_threads=1
 run

@@ -23,7 +23,7 @@ RIN vsource vin {rin}
 
 .include benches/converter_rig.inc
 
-.tran 0.2n {54*tclk}
+.tran {tclk/20} {54*tclk}
 .control
 set num_threads=1
 run

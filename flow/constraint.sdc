@@ -11,9 +11,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # DRIVE AND LOAD
-# The largest DAC driver gates (a 4 um nfet and an 8 um pfet) and their wire come to about 30 fF.
+# The largest DAC driver gates (an 8 um nfet and a 16 um pfet) and their wire come to about 55 fF.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports {clk en lp decision}]
-set_load 0.03 [all_outputs]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports released]
+set_load 0.055 [all_outputs]
 
 # COMPARATOR DECISION
 # The SR latch settles within 10 ns of the strobe's rising edge and is taken at the falling edge.
@@ -22,14 +23,15 @@ set_input_delay -clock clk -min 1.0 [get_ports decision]
 
 # ASYNCHRONOUS INPUTS
 # EN resets the phase flops at once and is synchronised for the frame, and LP is synchronised, so
-# both keep only a bound on their wire and buffer delay. The input delay only gives them a clock.
-set_input_delay -clock clk 0.0 [get_ports {en lp}]
-set_max_delay -ignore_clock_latency -from [get_ports {en lp}] 5.0
-set_false_path -hold -from [get_ports {en lp}]
+# both keep only a bound on their wire and buffer delay. RELEASED only parks the DAC register while
+# EN is low. The input delay only gives them a clock.
+set_input_delay -clock clk 0.0 [get_ports {en lp released}]
+set_max_delay -ignore_clock_latency -from [get_ports {en lp released}] 5.0
+set_false_path -hold -from [get_ports {en lp released}]
 
 # ANALOG CONTROLS
 # The DAC and the switches must settle within 10 ns before the next strobe.
-set analog_outputs [get_ports {track hold join_top strobe lp_sync dacp[*] dacn[*]}]
+set analog_outputs [get_ports {track sample hold join_top strobe lp_sync dacp[*] dacn[*]}]
 set_output_delay -clock clk -max 10.0 $analog_outputs
 set_output_delay -clock clk -min 0.0 $analog_outputs
 
