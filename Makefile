@@ -167,9 +167,21 @@ crossings: all
 # Every configuration in signoff/ runs whole; the pending list is printed whatever the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, because the front end's alone leaves most cores idle, and
+# each one's output is printed whole once both are done.
 check: all test
-	@status=0; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/check; rm -f build/check/*.status build/check/*.log; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

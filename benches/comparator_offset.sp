@@ -1,7 +1,6 @@
 comparator input-referred offset, fast and low-power modes
 .include ../cells/comparator.spice
 .include ../cells/tripref.spice
-.include ../cells/cdac.spice
 
 * fast = 1 selects the fast clock with LP low, fast = 0 the low-power clock with LP high.
 * TOP sits at the nominal trip point plus level for the whole frame.
@@ -22,15 +21,14 @@ Xtripref vrefh vrefl vtrip 0 tripref
 * TOP DRIVE
 * The offset is taken from the nominal trip point, (VREFH + VREFL)/2, which is where the DAC walks
 * TOP to. VTRIP's own error, and whatever the frame does to it, then counts in the offset, as it
-* does in a conversion. TOP is driven through the input resistance onto the real DAC held at mid.
+* does in a conversion. TOP is driven through the input resistance onto 2.71 pF of MIM held at mid,
+* half on each reference, which is the DAC's load without its 1024 units and their drivers.
 VTOP top_source 0 {(vrefh+vrefl)/2+level}
 RTOP top_source top {rin}
-VMIDP mid_p_source 0 0
-VMIDN mid_n_source 0 {vdd}
-XBMIDP mid_p_source 0 0 vdda vdda dac_p sky130_fd_sc_hd__buf_2
-XBMIDN mid_n_source 0 0 vdda vdda dac_n sky130_fd_sc_hd__buf_2
-XDAC top dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p dac_p
-+ dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n dac_n vrefh vrefl vdda 0 cdac
+XCHIGH1 top vrefh sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+XCHIGH2 top vrefh sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+XCLOW1 top vrefl sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+XCLOW2 top vrefl sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 
 * FRAME
 * one conversion frame from r0, built at the pins of standard-cell buffers

@@ -82,6 +82,8 @@ Whole converter
 - **The sampler bench had stand-in loads.** ``frontend_sample`` now carries the real DAC held at mid and the comparator. With the comparator joined at f1, as in a conversion, the spread was 5.32 mV at tt, because the preamp's gate charge taken from TOP depends on the input and only returns when the DAC takes TOP back to the trip point. The bench therefore leaves the comparator's join open (0.137 mV). At ff, 1.62 V, 105 C the open pfet of that join then leaks a 1.6 V TOP into the floating preamp gate for the whole frame (20.5 mV, against 4.33 mV without the comparator), which a conversion does not do, because the gate joins TOP at f1 and keeps that charge.
 - **Held values were read while the latch strobed.** ``pedestal`` and ``sfdr`` averaged TOP from 23.2 to 23.45 clock periods, with CLK high. They now read in the CLK-low half before the next rising edge. At tt on the schematic (same run, both windows) the pedestal spread is 0.3606 mV in the old window and 0.3619 mV in the new one, and the SFDR 71.67 and 71.69 dB.
 
+- **The pedestal bench gauged the DAC's reach with JOIN open.** Its rig opened HOLD and JOIN at f10, and the reach toggle came after that, so TOP did not carry the comparator's input while it was gauged (0.990 at tt). The rig now runs both to f11 as the controller does, and the toggle comes at r10 with the comparator joined, which gives 0.955, 0.967 and 0.937 at tt, ss_cold and ff_hot (CI run of the frame change, extracted front end). The converter's gain error did not move (2.59% at tt), because the conversions always had the comparator joined.
+
 CI and records
 --------------
 
