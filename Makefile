@@ -105,8 +105,9 @@ sampler-offset: all
 
 # SAMPLER MISMATCH
 # 30 fixed seeds of frontend_sample at tt on the extracted front end, written to doc/
+SAMPLER_JOBS ?= 2
 sampler-mismatch: all
-	$(SIGNOFF) sim benches/sampler_mismatch.toml frontend_sample --corner tt --samples 30 -j 2 --out build/sampler_mismatch
+	$(SIGNOFF) sim benches/sampler_mismatch.toml frontend_sample --corner tt --samples 30 -j $(SAMPLER_JOBS) --out build/sampler_mismatch
 	$(PYTHON) scripts/sampler_mismatch.py build/sampler_mismatch/spec/frontend_sample doc/sampler_mismatch.txt
 
 # DATASHEET PLOTS

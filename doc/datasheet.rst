@@ -115,7 +115,7 @@ When EN falls the controller stops at once. TRACK, SAMPLE, HOLD and JOIN clear, 
 Electrical characteristics
 --------------------------
 
-Unless a row names another run, each figure comes from the CI run of commit a0351fd (``signoff run signoff/mahsar.toml``), with the front end simulated from its extracted layout and every other block, the controller included, from its schematic. Typical is tt (1.8 V, 25 C). The minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 105 C, resistors and MIM low).
+Unless a row names another run, each figure comes from the CI run of commit fe5ab0c (``signoff run signoff/mahsar.toml``), with the front end simulated from its extracted layout and every other block, the controller included, from its schematic. Typical is tt (1.8 V, 25 C). The minimum and maximum are taken over tt, ss_cold (ss, 1.62 V, -40 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 105 C, resistors and MIM low).
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ Unless a row names another run, each figure comes from the CI run of commit a035
      - MS/s
      -
    * - INL, fast mode, 8 DC inputs, best-fit line
-     - 0.42
+     - 0.31
      - 0.46
      - 0.46
      - LSB
@@ -158,57 +158,57 @@ Unless a row names another run, each figure comes from the CI run of commit a035
      - LSB
      - convert_low
    * - Gain error, fast mode
-     - 2.02
+     - 1.98
      - 2.59
-     - 3.37
+     - 3.36
      - %
      - convert_fast
    * - Offset, fitted code at 0.2 V, fast mode
-     - -19.1
+     - -19.0
      - -14.3
-     - -11.0
+     - -10.6
      - LSB
      - convert_fast
    * - Pedestal spread, 11 DC inputs, offset and gain removed
-     - 0.212
-     - 0.306
-     - 0.306
+     - 0.193
+     - 0.326
+     - 0.326
      - mV
      - pedestal
    * - Sampler offset on the DAC
-     - -3.51
-     - -1.66
-     - -1.03
+     - -3.57
+     - -1.68
+     - -1.02
      - mV
      - pedestal
    * - DAC reach (share of the ideal step at TOP)
-     - 0.9876
-     - 0.9901
-     - 0.9920
+     - 0.9372
+     - 0.9547
+     - 0.9673
      -
      - pedestal
    * - Front-end SFDR, 0.969 MHz, -0.5 dBFS
-     - 69.1
-     - 72.3
-     - 76.5
+     - 69.3
+     - 71.9
+     - 75.9
      - dB
      - sfdr
    * - Comparator offset sigma, 30 seeds, fast and low-power mode (tt)
      -
-     - 1.30, 1.27
+     - 1.76, 1.74
      -
      - mV
      - comparator_offset
    * - Comparator reference error in the first kept frame after power-up
      - 0.14
      - 0.22
-     - 0.42
+     - 0.44
      - mV
      - wake_up
    * - SNDR on the model, 0.970 MHz, -0.5 dBFS
-     - 59.60
-     - 60.51
-     - 60.51
+     - 59.66
+     - 60.36
+     - 60.36
      - dB
      - model
    * - Model against transistors, worst code difference, 8 DC inputs
@@ -219,23 +219,23 @@ Unless a row names another run, each figure comes from the CI run of commit a035
      - model
    * - Supply and reference power, fast mode (tt)
      -
-     - 184.3
+     - 181.4
      -
      - uW
      - power
    * - Supply and reference power, low-power mode (tt)
      -
-     - 55.03
+     - 54.56
      -
      - uW
      - power
 
-The gain error is positive because the DAC moves TOP by 2 to 3% less than its ideal step (the pedestal bench fits 0.968 to 0.980), since TOP also carries the switches' and the comparator's capacitance. Each LSB of input then spans slightly more than one code. Offset and gain error are untrimmed and are given as measured, not bounded.
+The gain error is positive because the DAC moves TOP by 2 to 3% less than its ideal step (the pedestal bench fits 0.968 to 0.980, and gauges the reach of its largest half at 0.937 to 0.967 with the comparator joined), since TOP also carries the switches' and the comparator's capacitance. Each LSB of input then spans slightly more than one code. Offset and gain error are untrimmed and are given as measured, not bounded.
 
 Input range
 -----------
 
-The fitted offset and gain put codes 0 and 1023 a little inside the 0.2 to 1.6 V span. Inputs outside the range below read 0 or 1023. The bounds come from the convert_fast fit on eight inputs from 0.25 to 1.55 V, so they hold to about 2 mV.
+The fitted offset and gain put codes 0 and 1023 a little inside the 0.2 to 1.6 V span. Inputs outside the range below read 0 or 1023. The bounds come from the convert_fast fit on eight inputs from 0.25 to 1.55 V (CI run of commit fe5ab0c), so they hold to about 2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ The fitted offset and gain put codes 0 and 1023 a little inside the 0.2 to 1.6 V
      - 0.219
      - 1.584
    * - ss_cold
-     - 0.215
+     - 0.214
      - 1.587
    * - ff_hot
      - 0.225
@@ -268,13 +268,13 @@ Mismatch moves the converter's offset through the sampler and the comparator. Bo
      - 0.031
      - ``make sampler-mismatch``, record in ``doc/sampler_mismatch.txt``
    * - Comparator, fast and low-power mode, schematic
-     - 1.30, 1.27
-     - comparator_offset, CI run of commit a0351fd
+     - 1.76, 1.74
+     - comparator_offset, CI run of commit fe5ab0c
    * - Both, root sum of squares, fast mode
-     - 1.30
+     - 1.76
      -
 
-The comparator dominates, at about one LSB of sigma. The sampler's mean offset is -2.03 mV over the seeds, with a worst spread of 0.129 mV. With the dummy's drive held off the mean offset is -4.39 mV, so the dummy takes back about half of the main switch's charge.
+The comparator dominates, at about 1.3 LSB of sigma, and the figure includes the trip divider's own mismatch, since the bench drives TOP at the nominal trip point. The sampler's mean offset is -2.03 mV over the seeds, with a worst spread of 0.129 mV. With the dummy's drive held off the mean offset is -4.39 mV, so the dummy takes back about half of the main switch's charge.
 
 Power
 -----
@@ -288,34 +288,34 @@ The power rows are judged at tt only. VDDA and the two references are measured o
      - Fast mode (uW)
      - Low-power mode (uW)
    * - VDDA (frontend, comparator, DAC drivers)
-     - 72.29
-     - 20.46
+     - 72.17
+     - 20.43
    * - VREFH and VREFL (DAC and trip-point divider)
-     - 12.57
-     - 9.77
+     - 11.99
+     - 9.83
    * - Controller (OpenSTA report)
-     - 99.4
-     - 24.8
+     - 97.2
+     - 24.3
    * - Total (the specification's limits are 400 and 120)
-     - 184.3
-     - 55.03
+     - 181.4
+     - 54.56
 
-The controller draws 29.4 and 7.3 uW on transistors in the same run, about a third of OpenSTA's figure, which counts the routed clock tree and the Liberty's internal power. The trip-point divider alone draws about 6.2 uA between the references. The reference power follows the code, so the bench spreads its four inputs over the range.
+The controller draws 30.2 and 7.5 uW on transistors in the same run, about a third of OpenSTA's figure. The trip-point divider alone draws about 6.2 uA between the references. The reference power follows the code, so the bench spreads its four inputs over the range.
 
 Plots
 -----
 
 .. figure:: datasheet_transfer.png
 
-   Codes and INL on the eight DC inputs of convert_fast and convert_low at tt, CI run of commit a0351fd, extracted front end and schematic elsewhere.
+   Codes and INL on the eight DC inputs of convert_fast and convert_low at tt, CI run of commit fe5ab0c, extracted front end and schematic elsewhere.
 
 .. figure:: datasheet_pedestal.png
 
-   Pedestal residual against input at each corner, with offset and gain removed, pedestal bench, CI run of commit a0351fd, extracted front end.
+   Pedestal residual against input at each corner, with offset and gain removed, pedestal bench, CI run of commit fe5ab0c, extracted front end.
 
 .. figure:: datasheet_spectrum.png
 
-   Spectrum of the model's 4096-sample sine at 0.970 MHz and -0.5 dBFS at tt, model bench, CI run of commit a0351fd, parameters from that corner's block runs with the front end extracted.
+   Spectrum of the model's 4096-sample sine at 0.970 MHz and -0.5 dBFS at tt, model bench, CI run of commit fe5ab0c, parameters from that corner's block runs with the front end extracted.
 
 .. figure:: frontend_layout.png
 
@@ -325,7 +325,7 @@ Integration
 -----------
 
 - **References.** The benches drive VREFH and VREFL from 10 ohm with 100 pF to VSS at each pin. The DAC draws its switching charge from them at every update, so the decoupling must stay at the pins. A larger source impedance has not been simulated.
-- **Input.** The input is sampled at r1 after one cycle of tracking, which settles a full-scale step to 0.1 LSB through 100 ohm at ss_cold. A source above 100 ohm shortens that margin.
+- **Input.** The input is sampled at r1 after half a cycle of tracking by the main switch (f0 to r1), which settles a full-scale step to 0.1 LSB through 100 ohm at ss_cold. A source above 100 ohm shortens that margin.
 - **EN.** EN should rise once the supplies and references are up. The wake_up bench raises it 4 us after the supplies and finds the first kept frame's reference within 0.42 mV. The controller already drops the first frame, so every result marked by VALID can be used.
 - **Clock.** The clock needs a 50% duty cycle, because the StrongARM evaluates while CLK is high and the DAC updates on the falling edge. The benches use 0.2 ns edges through 50 ohm. Read DOUT on the rising CLK edge while VALID is high, since both change on the falling edge.
 - **Mode change.** Change LP and the clock rate together. A clock at 24 MHz with LP high has not been simulated.
@@ -333,6 +333,6 @@ Integration
 Open items
 ----------
 
-- Front-end device stress exceeds the 1.98 V limit of the 1.8 V devices at ff_hot (2.133 V) and at ss, -40 C, 1.98 V (2.151 V) in the sequence bench, extracted front end. With a low input after a low code, the DAC's return to mid at the frame start pulls TOP below ground through the input's 100 ohm for about a nanosecond.
-- The sampler spread is 7.15 mV at ff, 1.62 V and 105 C (frontend_sample, extracted), because node B's lvt pfets leak when the input nears VDDA. Inputs above 1.58 V at that crossing convert with several LSB of error.
+- Device stress exceeds the 1.98 V limit of the 1.8 V devices at tt (2.316 V), ff_hot (2.677 V) and ss, -40 C, 1.98 V (2.488 V) in the stress benches, extracted front end. A saturated preamp output of the comparator is kicked above VDDA at each latch reset. The front end's own worst is 2.063 V at ff_hot and 2.067 V at ss, -40 C, 1.98 V, from phase edges. TOP itself stays above ground, also when the clock stops after EN falls.
+- The sampler spread is 23.2 mV at ff, 1.62 V and 105 C (frontend_sample, extracted, with the comparator's join held open), because node B's lvt pfets leak when the input nears VDDA. Inputs above 1.58 V at that crossing convert with several LSB of error.
 - The pedestal spread is 0.509 mV at ss, 1.62 V, -40 C with the resistors and MIM low (``make crossings``), against 0.5 mV.

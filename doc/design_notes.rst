@@ -77,18 +77,20 @@ Whole converter
 
   The same unit gives 0.274 mV at tt (from 0.306 mV) and 0.184 mV at ff_hot (from 0.212 mV). It adds 11 to 14% to the DAC's capacitance across the corners (12% at nominal MIM), and about the same share to the reference charge per conversion and to the input's settling time constant. The array grows by 14%. The 2.71 pF load of the frontend_sample bench would then have to become 3.05 pF. The plan fixes the unit at 1.0 um, so the change waits for a review of the plan, and the crossing is listed in ``signoff/pending``.
 
-- **Frame start and stopped clock (sequence and restart benches, schematic).** With the DAC's return at r0 while TOP floats, TOP stayed above 0.14 V in every run at tt. The bottom-plate drivers are twice as wide, because on a floating TOP the drawn ones let TOP fall to -0.105 V at ss, -40 C, 1.98 V (0.106 V now, DAC alone). After EN fell with the clock then stopped, the controller held its low code, TOP leaked to the input, and the return at the restart took it to -0.525 V. The DAC now parks at mid once RELEASED rises, and nothing moves at the restart.
-- **The offset bench copied VTRIP through an ideal amplifier.** ``comparator_offset`` drove TOP from a VCVS that followed the live VTRIP. TOP is now driven from a bench source at the nominal trip point plus the level, through the input's 100 ohm onto the real DAC held at mid, so the offset includes VTRIP's own error against the DAC's target. The nominal offsets at tt did not move (-0.163 mV fast, -0.238 mV low power, schematic), and 5 seeds gave 1.19 and 1.23 mV of sigma.
+- **Frame start and stopped clock (sequence and restart benches, schematic).** With the DAC's return at r0 while TOP floats, TOP stayed above ground in every run (0.14 V at its lowest at tt, 0.016 V at ss, -40 C, 1.98 V, in the CI run of commit fe5ab0c). The bottom-plate drivers are twice as wide, because on a floating TOP the drawn ones let TOP fall to -0.105 V at ss, -40 C, 1.98 V (0.106 V now, DAC alone). After EN fell with the clock then stopped, the controller held its low code, TOP leaked to the input, and the return at the restart took it to -0.525 V. The DAC now parks at mid once RELEASED rises, and nothing moves at the restart.
+- **The offset bench copied VTRIP through an ideal amplifier.** ``comparator_offset`` drove TOP from a VCVS that followed the live VTRIP. TOP is now driven from a bench source at the nominal trip point plus the level, through the input's 100 ohm onto 2.71 pF of MIM held at mid, half on each reference, so the offset includes VTRIP's own error against the DAC's target. The real DAC held at mid gave the same nominal offsets at tt (-0.163 mV fast, -0.238 mV low power, schematic) but made each mismatch sample 84 s long against about 48 s, and its 30 samples ran ahead of the long benches in CI, so the bench keeps the DAC's capacitance without its units and drivers. Over 30 seeds the sigma rose from 1.30 and 1.27 mV to 1.76 and 1.74 mV in fast and low-power mode (CI run of commit fe5ab0c), because the trip divider's own mismatch is no longer copied into TOP. An earlier clean-clone run with the real DAC as the load gave 1.54 and 1.58 mV, where the DAC's units take draws of their own and the comparator's devices get others, so the two sets differ by about the spread that 30 seeds allow. The limit is 2 mV and the plan's budget 1.6 mV, so the divider's share, about 1 mV, is worth a wider resistor in a later revision.
 - **The sampler bench had stand-in loads.** ``frontend_sample`` now carries the real DAC held at mid and the comparator. With the comparator joined at f1, as in a conversion, the spread was 5.32 mV at tt, because the preamp's gate charge taken from TOP depends on the input and only returns when the DAC takes TOP back to the trip point. The bench therefore leaves the comparator's join open (0.137 mV). At ff, 1.62 V, 105 C the open pfet of that join then leaks a 1.6 V TOP into the floating preamp gate for the whole frame (20.5 mV, against 4.33 mV without the comparator), which a conversion does not do, because the gate joins TOP at f1 and keeps that charge.
 - **Held values were read while the latch strobed.** ``pedestal`` and ``sfdr`` averaged TOP from 23.2 to 23.45 clock periods, with CLK high. They now read in the CLK-low half before the next rising edge. At tt on the schematic (same run, both windows) the pedestal spread is 0.3606 mV in the old window and 0.3619 mV in the new one, and the SFDR 71.67 and 71.69 dB.
 
-- **The pedestal bench gauged the DAC's reach with JOIN open.** Its rig opened HOLD and JOIN at f10, and the reach toggle came after that, so TOP did not carry the comparator's input while it was gauged (0.990 at tt). The rig now runs both to f11 as the controller does, and the toggle comes at r10 with the comparator joined, which gives 0.955, 0.967 and 0.937 at tt, ss_cold and ff_hot (CI run of the frame change, extracted front end). The converter's gain error did not move (2.59% at tt), because the conversions always had the comparator joined.
+- **The pedestal bench gauged the DAC's reach with JOIN open.** Its rig opened HOLD and JOIN at f10, and the reach toggle came after that, so TOP did not carry the comparator's input while it was gauged (0.990 at tt). The rig now runs both to f11 as the controller does, and the toggle comes at r10 with the comparator joined, which gives 0.955, 0.967 and 0.937 at tt, ss_cold and ff_hot (CI run of commit fe5ab0c, extracted front end). The converter's gain error did not move (2.59% at tt), because the conversions always had the comparator joined.
 
 CI and records
 --------------
 
 - **Bench order does not set CI's time.** The benches were listed longest first, but in the CI run of commit 3a0a1c1 signoff started the runs in the order of the rows they serve, the locked rows first, so the four sequence runs of the own rows began 26 minutes in. The whole run still took 3120 s, and 2927 s for commit a0351fd, against 3600 s. The comment in ``signoff/mahsar.toml`` now says so.
 - **``make model-fault`` stopped at the faulty run.** The planted DAC fault makes the model bench miss sndr_model (50.73 dB), so ``signoff sim`` exits non-zero, and the target took that as a failed run and wrote no record. The target now ignores the exit status and fails only when a figure is missing from either run's log. Its record step was run by hand once on the two finished runs.
+
+- **CI over its budget after the stress split.** The stress cases run on two decks per corner and a restart deck, eleven runs of 5 to 13 CPU minutes (111 CPU minutes), against four sequence runs of about 25. A first clean-clone run with the decks at a 0.2 ns step limit and the configurations one after the other was stopped after 55 minutes, with most of the stress runs unfinished. The decks now take the convert benches' step limit (tclk/20), which moved no stress or settling figure by more than 2 uV at tt (2.316 V and 0.1864 against 0.1849 mV), the offset bench carries MIM in place of the DAC's units, and the two configurations run side by side. The CI run of commit fe5ab0c still took 4095 s. Its path is the model bench at ss_cold (41 minutes), which starts only after the locked rows ahead of it (pedestal, SFDR and the 30 comparator samples, about 12 minutes), and on that host the convert runs took 25 to 29 minutes against 20 to 25 before. Not mended here.
 
 Model
 -----

@@ -206,7 +206,7 @@ This review read the built converter, with its front end drawn, against the requ
    * - V3
      - ``comparator_offset`` drove TOP through a VCVS copying the live VTRIP, an ideal amplifier between two blocks that also hid VTRIP's disturbance.
      - serious
-     - TOP is driven from a bench source at the nominal trip point plus the level through 100 ohm onto the real DAC held at mid.
+     - TOP is driven from a bench source at the nominal trip point plus the level through 100 ohm onto 2.71 pF of MIM held at mid, so the divider's own mismatch now counts in the offset.
      - ``comparator_offset_sigma``, ``comparator_offset_sigma_low_power`` and ``comparator_offset_hot_low_supply``
    * - V4
      - ``frontend_sample`` loaded TOP with four MIM stand-ins and no comparator.

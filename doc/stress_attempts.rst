@@ -104,7 +104,7 @@ The DAC now returns to mid at r0, half a cycle after JOIN has opened and the dum
 
 EN falling late with the clock then stopped is mended in the controller. The front end reports on RELEASED that the dummy has been off for one slow stage, and with EN low the DAC parks at mid on that signal without the clock. The ``restart`` bench (EN falls in cycle 10 at 0.2 V, the clock stops for 2 us while a bench resistor lets TOP leak to the input, then restarts) shows the difference at tt on the schematic front end. The controller as it was held its low code through the stop and took TOP to -0.525 V at the restart (2.325 V on JOIN's pfet, gate to source). The new controller parks the DAC within a few nanoseconds of EN falling, TOP goes from 0.886 to 0.146 V and then 0.19 V, and nothing moves at the restart.
 
-In the new sequence benches TOP never went below 0.14 V at tt. The front end's worst pair there is 1.895 V (XMDRIVE_P, gate to drain), and the DAC's 1.869 V.
+In the sequence benches of the CI run of commit fe5ab0c (front end extracted) TOP's lowest point is 0.138 V at tt, 0.158 V at ss_cold, 0.056 V at ff_hot and 0.016 V at ss, -40 C, 1.98 V, against -0.17 V before.
 
 Attempt 7, the phase edges and plates at 1.98 V
 -----------------------------------------------
@@ -153,6 +153,8 @@ We tried three changes on a comparator rig of our own (TOP on 2.7 pF through 100
      - not run
 
 The figures are the preamp outputs' peaks. The best variant costs no power and kept the offset (0.83 mV sigma over 10 seeds at tt in fast mode), but it still leaves the rails at 1.98 V, and the rig showed the comparator's logic over the limit as well (2.09 V from drain to source on a wake-latch stack device at tt, 2.30 V at ss, -40 C, 1.98 V), from edges that no change inside the comparator removes. The way left is to take the latch's input pair off a floating tail (clocked switches between the input drains and the latch, with the sources on VSS) together with the clamp, which has not been tried.
+
+In the CI run of commit fe5ab0c (front end extracted) every stress deck gives 2.316 V at tt, 1.980 V at ss_cold and 2.677 V at ff_hot, and the two sequence decks 2.488 V at ss, -40 C, 1.98 V, each on the preamp's input device XP1 from drain to bulk. The front end's own worst is 1.866 to 1.870 V at tt, 1.730 to 1.866 V at ss_cold, 2.062 to 2.063 V at ff_hot and 2.058 to 2.067 V at ss, -40 C, 1.98 V, and the DAC's 1.699 to 1.947 V.
 
 Where the mend lies
 -------------------

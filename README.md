@@ -22,53 +22,60 @@ The input is sampled on the top plate (TOP) of a split-capacitor DAC by a bootst
 Results
 -------
 
-The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit a0351fd in a clean clone (2927 s on 8 cores). The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met is listed in ``signoff/pending`` with its cause.
+The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the ``.ci/run`` of commit fe5ab0c in a clean clone (4095 s on 8 cores). The front end is simulated from its extracted layout there, and every other block from its schematic, with the controller as synthesised kit cells on transistors. Signoff marks these rows as met or missed on the schematic, because the other blocks are not drawn. A row not met is listed in ``signoff/pending`` with its cause.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| INL, fast mode, 8 DC inputs (LSB) | at most 3 | 0.46 | 0.42 | 0.42 | convert_fast |
+| INL, fast mode, 8 DC inputs (LSB) | at most 3 | 0.46 | 0.31 | 0.45 | convert_fast |
 | INL, low-power mode, 8 DC inputs (LSB) | at most 3 at tt | 0.46 | | | convert_low |
-| gain error, fast mode (%) | reported | 2.59 | 2.02 | 3.37 | convert_fast |
-| offset at 0.2 V, fast mode (LSB) | reported | -14.3 | -11.0 | -19.1 | convert_fast |
-| SNDR of the model, 0.970 MHz, -0.5 dBFS (dB) | at least 57 | 60.51 | 59.60 | 60.26 | model |
+| gain error, fast mode (%) | reported | 2.59 | 1.98 | 3.36 | convert_fast |
+| offset at 0.2 V, fast mode (LSB) | reported | -14.3 | -10.6 | -19.0 | convert_fast |
+| SNDR of the model, 0.970 MHz, -0.5 dBFS (dB) | at least 57 | 60.36 | 59.66 | 59.94 | model |
 | model against transistors, 8 DC inputs (LSB) | at most 1 | 1 | 1 | 1 | model |
-| supply and reference power, fast and low power (uW) | at most 400 and 120 at tt | 184.3, 55.03 | | | power |
-| comparator offset sigma, fast and low power, 30 seeds (mV) | at most 2 | 1.30, 1.27 | | | comparator_offset |
+| supply and reference power, fast and low power (uW) | at most 400 and 120 at tt | 181.4, 54.56 | | | power |
+| comparator offset sigma, fast and low power, 30 seeds (mV) | at most 2 | 1.76, 1.74 | | | comparator_offset |
 | comparator flip point at ss, 1.62 V, 105 C, nominal (mV) | within 0.68 | | 0.29 (105 C) | | comparator_offset |
 | controller bench failures, unknown outputs after reset | 0 | 0, 0 | | | logic |
-| routed controller setup and hold slack, 5% derate (ns) | at least 0 | 4.48, 0.217 | | | flow |
+| routed controller setup and hold slack, 5% derate (ns) | at least 0 | 3.69, 0.213 | | | flow |
 | detailed-router violations | 0 | 0 | | | flow |
-| front-end device stress (V) | at most 1.98 | 1.916 | 1.851 | 2.133, not met | sequence |
-| front-end device stress at ss, -40 C, 1.98 V (V) | at most 1.98 | | 2.151, not met | | sequence |
-| pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.3878 | | sequence |
-| comparator reference error in the first kept frame after power-up (mV) | at most 0.68 | 0.22 | 0.42 | 0.14 | wake_up |
+| device stress, conversions at 0.2, 0.2, 1.6 and 0.2 V (V) | at most 1.98 | 2.316, not met | 1.980 | 2.677, not met | sequence |
+| the same at ss, -40 C, 1.98 V (V) | at most 1.98 | | 2.488, not met | | sequence |
+| device stress, conversions at 1.6, 1.6 and 0.2 V, EN falling late (V) | at most 1.98 | 2.316, not met | 1.980 | 2.677, not met | sequence_high |
+| the same at ss, -40 C, 1.98 V (V) | at most 1.98 | | 2.488, not met | | sequence_high |
+| device stress, clock stopped after EN falls, then restarted (V) | at most 1.98 | 2.316, not met | 1.980 | 2.677, not met | restart |
+| pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.378 | | sequence |
+| comparator reference error in the first kept frame after power-up (mV) | at most 0.68 | 0.22 | 0.44 | 0.14 | wake_up |
 
-Setup and hold slack are the worst of the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners, and the logic bench converted 1301 frames. The power split at tt is 72.29 uW of VDDA, 12.57 uW of references and 99.4 uW of logic in fast mode, and 20.46, 9.77 and 24.8 uW in low-power mode. The controller's share is OpenSTA's figure, about three times what the same cells draw on transistors (29.4 and 7.3 uW in the power bench), because the report counts the routed clock tree and the Liberty's internal power.
+Setup and hold slack are the worst of the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners, and the logic bench converted 1301 frames. The power split at tt is 72.17 uW of VDDA, 11.99 uW of references and 97.2 uW of logic in fast mode, and 20.43, 9.83 and 24.3 uW in low-power mode. The controller's share is OpenSTA's figure, about three times what the same cells draw on transistors (30.2 and 7.5 uW in the power bench).
 
-The device-stress rows are the project's own. VDDA is 1.98 V at ff_hot and at the cold high-supply crossing, so a node between the rails has no margin. At each frame start the DAC returns to mid with the main switch on, and the input's 100 ohm cannot supply its charge in time, so with a low input after a low code TOP falls below ground while JOIN's pfet gate sits at VDDA. Five attempts are recorded in ``doc/stress_attempts.rst``, and the mend left is to return the DAC while TOP floats, before TRACK.
+The comparator's offset is now taken against the nominal trip point, so the trip divider's own mismatch counts in it (1.30 and 1.27 mV when the bench copied the live VTRIP into TOP).
+
+The device-stress rows are the project's own. They judge every 1.8 V device in the front end or with a terminal on TOP, a comparator input or a DAC plate, read from the netlist that was simulated. VDDA is 1.98 V at ff_hot and at the cold high-supply crossing, so a node between the rails has no margin. The DAC now returns to mid while TOP floats and parks there without the clock once EN has fallen, and TOP stays above ground in every run, at 0.016 V at its lowest (ss, -40 C, 1.98 V) against -0.17 V before. The figures are set by the comparator's preamp outputs, which a saturated preamp leaves at VDDA and the latch's reset then kicks above it (2.316 V at tt). The front end's own worst is 1.866 V at tt, 1.852 V at ss_cold, 2.063 V at ff_hot and 2.067 V at ss, -40 C, 1.98 V, from phase edges and node B's ground release. Eight attempts are recorded in ``doc/stress_attempts.rst``. The rows at ss_cold meet the limit with no margin.
+
+CI took 4095 s on 8 cores for commit fe5ab0c, over the 60-minute budget (see "CI time" below).
 
 ### Front end, schematic and extracted
 
-The extracted figures come from the same CI run (``signoff run signoff/frontend.toml`` for the sampler rows, ``signoff/mahsar.toml`` for pedestal and SFDR). The schematic figures come from ``signoff sim signoff/frontend.toml frontend_sample --schematic`` and ``signoff sim signoff/mahsar.toml pedestal sfdr --schematic`` on the same circuits.
+The extracted figures come from the same CI run (``signoff run signoff/frontend.toml`` for the sampler rows, ``signoff/mahsar.toml`` for pedestal and SFDR). The schematic figures come from ``signoff sim signoff/frontend.toml frontend_sample --schematic`` and ``signoff sim signoff/mahsar.toml pedestal sfdr --schematic`` on the same circuits. The sampler bench loads the front end with the DAC held at mid and the comparator, whose join switches it holds open (see ``doc/design_notes.rst``).
 
 | Figure | Limit | tt sch / ext | ss_cold sch / ext | ff_hot sch / ext | Bench |
 |---|---|---|---|---|---|
-| sampler spread (mV) | at most 0.5 | 0.173 / 0.105 | 0.203 / 0.206 | 0.167 / 0.204 | frontend_sample |
-| sampler offset (mV) | at least -4 | -1.57 / -2.02 | -1.14 / -1.37 | -2.17 / -2.89 | frontend_sample |
-| sampler spread at 1.62 V (mV) | at most 0.5 at ff_hot | | | 3.87 / 7.15, not met | frontend_sample |
-| pedestal spread (mV) | at most 0.5 | 0.344 / 0.306 | 0.316 / 0.290 | 0.252 / 0.212 | pedestal |
-| front-end SFDR at 0.969 MHz (dB) | at least 66 | 72.14 / 72.32 | 70.75 / 69.14 | 75.46 / 76.54 | sfdr |
-| TOP parasitic capacitance (fF) | reported | 29.3 / 63.7 | 29.6 / 63.4 | 28.6 / 61.8 | frontend_sample |
+| sampler spread (mV) | at most 0.5 | 0.119 / 0.094 | 0.102 / 0.086 | 0.208 / 0.241 | frontend_sample |
+| sampler offset (mV) | at least -4 | -1.24 / -1.68 | -0.82 / -1.01 | -1.93 / -2.75 | frontend_sample |
+| sampler spread at 1.62 V (mV) | at most 0.5 at ff_hot | | | 20.5 / 23.2, not met | frontend_sample |
+| pedestal spread (mV) | at most 0.5 | 0.370 / 0.326 | 0.340 / 0.295 | 0.280 / 0.193 | pedestal |
+| front-end SFDR at 0.969 MHz (dB) | at least 66 | 72.02 / 71.88 | 70.64 / 69.32 | 74.66 / 75.92 | sfdr |
+| TOP parasitic capacitance (fF) | reported | 40.5 / 74.5 | 40.7 / 74.8 | 38.9 / 73.0 | frontend_sample |
 
-The drawn front end puts 62 to 64 fF of parasitic capacitance on TOP, against 29 fF in the schematic, which raises the gain error. The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
+TOP's parasitic capacitance is now weighed with the DAC's 10 fF of top-plate wiring estimate and the comparator's open join switches on TOP, so it reads about 11 fF more than the front end's own share (63.7 fF extracted at tt in the previous bench). The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
 
-The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -2.02 mV with the dummy and -4.39 mV with its drive held off, with spreads of 0.105 and 0.106 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped. Over 30 fixed seeds at tt (``make sampler-mismatch``, ``doc/sampler_mismatch.txt``) the offset is -2.03 mV with a sigma of 0.031 mV and the worst spread 0.129 mV, so the comparator's 1.30 mV sets the converter's offset spread.
+The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -1.68 mV with the dummy and -4.11 mV with its drive held off, with spreads of 0.094 and 0.070 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped. Over 30 fixed seeds at tt (``make sampler-mismatch``, ``doc/sampler_mismatch.txt``) the offset is {SM_M} mV with a sigma of {SM_S} mV and the worst spread {SM_W} mV, so the comparator's 1.76 mV sets the converter's offset spread.
 
 ### Crossings
 
-``make crossings`` runs each block's shortest bench once, outside CI, at ss and ff with 1.62 V and 105 C, at ss with 1.98 V and -40 C, and at ss and ff with the passives at the opposite corner. Its record is ``doc/crossings.rst``, with the front end extracted. The whole converter converts at every crossing (INL at most 0.61 LSB over eight DC inputs). The misses there are:
+``make crossings`` runs each block's shortest bench once, outside CI, at ss and ff with 1.62 V and 105 C, at ss with 1.98 V and -40 C, and at ss and ff with the passives at the opposite corner. Its record is ``doc/crossings.rst``, with the front end extracted. The record was made before the DAC's return moved to r0 and the main switch got its own phase, and it has not been rerun since. The whole converter converted at every crossing there (INL at most 0.61 LSB over eight DC inputs). The misses were:
 
-- At ff, 1.62 V and 105 C the sampler spread is 7.15 mV and the pedestal spread 4.92 mV. Node B's lvt pfets leak from TOP when the input comes within 20 mV of VDDA. It is kept as the row ``sampler_spread_fast_low_supply`` and is pending, since the mend is a redesign of node B's switches.
+- At ff, 1.62 V and 105 C the sampler spread was 7.15 mV and the pedestal spread 4.92 mV. Node B's lvt pfets leak from TOP when the input comes within 20 mV of VDDA. It is kept as the row ``sampler_spread_fast_low_supply`` and is pending, since the mend is a redesign of node B's switches.
 - At ss, 1.62 V and -40 C with resistors and MIM low the pedestal spread is 0.509 mV, because the DAC shrinks to 2.03 pF while the charge given up on TOP stays about the same. A 1.07 um DAC unit would bring it to 0.456 mV, but that changes the plan's DAC, so the crossing is listed in ``signoff/pending``.
 - At ss, 1.62 V and 105 C the comparator's old offset search found no single flip point, because the first strobe of a frame flips 0.28 mV lower than the rest. The search now takes the last strobe, and the crossing is the row ``comparator_offset_hot_low_supply`` (0.29 mV).
 
@@ -82,7 +89,7 @@ The ``model`` bench (``meas/model.py``) measures every parameter at its own corn
 Controller
 ----------
 
-The controller is synthesised by Yosys for the transistor benches (``scripts/synth_logic.tcl``) and routed by the stock OpenROAD flow on sky130hd (``scripts/flow.sh``, ``flow/``), with the slow and fast corners and a hold margin. The ``flow`` bench times the routed netlist at ss_n40C_1v60 and ff_100C_1v95, each corner loaded alone with its parasitics and a 5% derate. The ``logic`` bench runs the controller inside the model with ideal parameters in Icarus: every code and VALID over a sweep and seeded random inputs, repeated codes, the discarded first frame, EN falling late in a conversion and rising again, and LP changing between frames, then a reset test that counts unknown outputs. ``tests/logic`` is the unit bench of the RTL and of the synthesised gate netlist around an ideal DAC and comparator.
+The controller is synthesised by Yosys for the transistor benches (``scripts/synth_logic.tcl``) and routed by the stock OpenROAD flow on sky130hd (``scripts/flow.sh``, ``flow/``), with the slow and fast corners and a hold margin. The ``flow`` bench times the routed netlist at ss_n40C_1v60 and ff_100C_1v95, each corner loaded alone with its parasitics and a 5% derate. The ``logic`` bench runs the controller inside the model with ideal parameters in Icarus: every code and VALID over a sweep and seeded random inputs, repeated codes, the discarded first frame, EN falling late in a conversion and rising again, and LP changing between frames, then a reset test that counts unknown outputs. ``tests/logic`` is the unit bench of the RTL and of the synthesised gate netlist around an ideal DAC and comparator. It also checks SAMPLE, the DAC's return at r0, and that the DAC holds its code after EN falls until RELEASED rises and then parks at mid with the clock stopped.
 
 The logic's power comes from OpenSTA with the typical Liberty on the routed netlist, with the activity of a VCD that make writes from an Icarus run of conversions of that netlist, at 24 MHz and at 6 MHz. The transistor decks keep the synthesised netlist, because the routed one (245 cells against 171) made a convert_fast run at tt 63% longer (schematic blocks, front end extracted, on a working copy of the controller; see ``doc/design_notes.rst``).
 
@@ -91,7 +98,7 @@ Layout
 
 ![Front end layout](doc/frontend_layout.png)
 
-The front end is drawn by Magic scripts (``layout/``) with the kit's device generators, in a 76 x 54.2 um cell. The two bootstraps are one drawn cell, placed mirrored on either side of the switches. The main switch and the dummy share one strip of six 2.1/0.15 um fingers, with the dummy's two fingers each beside a main finger on TOP, so both have the same gate length, orientation and contacts. TOP runs short on metal2, shielded from the clock and phase nets, and guard rings surround the switches and the thick-oxide devices. The auxiliary hold cap (20 x 20 um) and the local phase logic sit below the switches. ``signoff run signoff/frontend.toml`` checks DRC in the kit's KLayout deck and in Magic's full rules, LVS with Netgen, and the sampler rows on the extraction (parasitics c). The plot is drawn by ``scripts/plot_layout.py`` (``make layout-plot``).
+The front end is drawn by Magic scripts (``layout/``) with the kit's device generators, in a 76 x 54.2 um cell. The two bootstraps are one drawn cell, placed mirrored on either side of the switches. The main switch and the dummy share one strip of six 2.1/0.15 um fingers, with the dummy's two fingers each beside a main finger on TOP, so both have the same gate length, orientation and contacts. TOP runs short on metal2, shielded from the clock and phase nets, and guard rings surround the switches and the thick-oxide devices. The auxiliary hold cap (20 x 20 um) and the local phase logic sit below the switches. TRACK, SAMPLE, HOLD and JOIN enter at the right edge, where RELEASED leaves, and SAMPLE reaches the main bootstrap over the top of the cell behind a VDDA shield. ``signoff run signoff/frontend.toml`` checks DRC in the kit's KLayout deck and in Magic's full rules, LVS with Netgen, and the sampler rows on the extraction (parasitics c). The plot is drawn by ``scripts/plot_layout.py`` (``make layout-plot``).
 
 Building and checking
 ---------------------
@@ -117,6 +124,11 @@ Other targets record results outside CI:
 | ``make crossings`` | ``doc/crossings.rst``, each block's shortest bench at the crossings |
 
 The tools needed are ngspice, Yosys (with read_slang built in), Icarus Verilog, Magic, Netgen and KLayout with the SKY130 kit, the OpenROAD flow scripts with OpenROAD and OpenSTA (``FLOW_HOME`` points at the flow), Python 3 with numpy and pytest (the klayout module for the layout plot, matplotlib for the datasheet plots), and ``signoff``, the project's sign-off command. ``signoff`` is required. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+CI time
+-------
+
+``.ci/run`` of commit fe5ab0c in a clean clone took 4095 s (68 minutes) on 8 cores, against 2927 s for commit a0351fd and a budget of 60 minutes, so it is over. The stress cases now run on three decks per corner (``sequence``, ``sequence_high`` and the short ``restart``), eleven runs of 5 to 13 CPU minutes and 111 CPU minutes in all, where the single sequence deck took four runs of about 25 CPU minutes. The two sign-off configurations run side by side, and the stress decks take the convert benches' step limit. The time is now set by the model bench. Its ss_cold run took 41 minutes and could start only after the pedestal, SFDR and 30 comparator samples, about 12 minutes into the run, because the sign-off command starts the runs of the locked rows in their order. The convert runs on that host also took 25 to 29 minutes, against 20 to 25 minutes in earlier CI runs.
 
 Ports
 -----
@@ -157,4 +169,4 @@ EN falling clears TRACK, SAMPLE, HOLD and JOIN at once and abandons the conversi
 Status
 ------
 
-Every part of the specification is built: the whole converter on transistors with its front end drawn and judged extracted, the real-number model and its bench, the controller's flow, its bench and reset test, the power rows, the four planted faults and the datasheet (``doc/datasheet.rst``). ``signoff/pending`` lists what is not met: the two device-stress rows, the sampler spread at ff with 1.62 V and 105 C, and the crossing of ss, 1.62 V, -40 C with the passives low. CI took 2927 s (49 minutes) on 8 cores for commit a0351fd, against a budget of 60 minutes.
+Every part of the specification is built: the whole converter on transistors with its front end drawn and judged extracted, the real-number model and its bench, the controller's flow, its bench and reset test, the power rows, the four planted faults and the datasheet (``doc/datasheet.rst``). ``signoff/pending`` lists what is not met: the five device-stress rows (set by the comparator's preamp outputs, and at 1.98 V by the front end's phase edges too), the sampler spread at ff with 1.62 V and 105 C, and the crossing of ss, 1.62 V, -40 C with the passives low. CI took 4095 s (68 minutes) on 8 cores for commit fe5ab0c, over its budget of 60 minutes.
