@@ -52,7 +52,7 @@ Ports
    * - LP
      - in
      - VDDD
-     - Asynchronous. High selects low-power mode (preamp bias at a quarter) from the next frame.
+     - Asynchronous. High selects low-power mode (bias resistor four times longer, so the comparator's bias current falls to a little over a quarter) from the next frame.
    * - DOUT[9:0]
      - out
      - VDDD
@@ -169,7 +169,7 @@ Unless a row names another run, each figure comes from the CI run of commit fe5a
      - -10.6
      - LSB
      - convert_fast
-   * - Pedestal spread, 11 DC inputs, offset and gain removed
+   * - Pedestal spread, 11 DC inputs, offset and gain removed, TRACK, SAMPLE and HOLD switched together (see below)
      - 0.193
      - 0.326
      - 0.326
@@ -231,6 +231,8 @@ Unless a row names another run, each figure comes from the CI run of commit fe5a
      - power
 
 The gain error is positive because the DAC moves TOP by 2 to 3% less than its ideal step (the pedestal bench fits 0.968 to 0.980, and gauges the reach of its largest half at 0.937 to 0.967 with the comparator joined), since TOP also carries the switches' and the comparator's capacitance. Each LSB of input then spans slightly more than one code. Offset and gain error are untrimmed and are given as measured, not bounded.
+
+The pedestal bench switches TRACK, SAMPLE and HOLD at the same instant through identical buffers, where the controller drops SAMPLE and raises HOLD after TRACK through its own gates. At ff_hot the aux T/H opens only one short slow stage after TRACK, so there the spread rises with the controller's delay from TRACK to SAMPLE, and the minimum of 0.193 mV is the bench's figure, not the converter's. The stretch target of 0.2 mV is missed at tt and ss_cold, and the bench's figure at ff_hot does not show it met there.
 
 Input range
 -----------
@@ -300,7 +302,7 @@ The power rows are judged at tt only. VDDA and the two references are measured o
      - 181.4
      - 54.56
 
-The controller draws 30.2 and 7.5 uW on transistors in the same run, about a third of OpenSTA's figure. The trip-point divider alone draws about 6.2 uA between the references. The reference power follows the code, so the bench spreads its four inputs over the range.
+In the same run the controller draws 30.2 and 7.5 uW on the kit's cell netlists, which carry no cell or wiring parasitics. The trip-point divider alone draws about 6.2 uA between the references. The reference power follows the code, so the bench spreads its four inputs over the range.
 
 Plots
 -----

@@ -46,9 +46,9 @@ The converter's figures come from one ``signoff run signoff/mahsar.toml`` in the
 | pass-switch residue at the end of its window (mV) | at most 0.68 at ss_cold | | 0.378 | | sequence |
 | comparator reference error in the first kept frame after power-up (mV) | at most 0.68 | 0.22 | 0.44 | 0.14 | wake_up |
 
-Setup and hold slack are the worst of the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners, and the logic bench converted 1301 frames. The power split at tt is 72.17 uW of VDDA, 11.99 uW of references and 97.2 uW of logic in fast mode, and 20.43, 9.83 and 24.3 uW in low-power mode. The controller's share is OpenSTA's figure, about three times what the same cells draw on transistors (30.2 and 7.5 uW in the power bench).
+Setup and hold slack are the worst of the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners, and the logic bench converted 1301 frames. The power split at tt is 72.17 uW of VDDA, 11.99 uW of references and 97.2 uW of logic in fast mode, and 20.43, 9.83 and 24.3 uW in low-power mode. The controller's share is OpenSTA's figure. In the power bench the same cells draw 30.2 and 7.5 uW on the kit's cell netlists, which carry no cell or wiring parasitics.
 
-The comparator's offset is now taken against the nominal trip point, so the trip divider's own mismatch counts in it (1.30 and 1.27 mV when the bench copied the live VTRIP into TOP).
+The comparator's offset is now taken against the nominal trip point, so the trip divider's own mismatch counts in it.
 
 The device-stress rows are the project's own. They judge every 1.8 V device in the front end or with a terminal on TOP, a comparator input or a DAC plate, read from the netlist that was simulated. VDDA is 1.98 V at ff_hot and at the cold high-supply crossing, so a node between the rails has no margin. The DAC now returns to mid while TOP floats and parks there without the clock once EN has fallen, and TOP stays above ground in every run, at 0.016 V at its lowest (ss, -40 C, 1.98 V) against -0.17 V before. The figures are set by the comparator's preamp outputs, which a saturated preamp leaves at VDDA and the latch's reset then kicks above it (2.316 V at tt). The front end's own worst is 1.866 V at tt, 1.852 V at ss_cold, 2.063 V at ff_hot and 2.067 V at ss, -40 C, 1.98 V, from phase edges and node B's ground release. Eight attempts are recorded in ``doc/stress_attempts.rst``. The rows at ss_cold meet the limit with no margin.
 
@@ -63,13 +63,15 @@ The extracted figures come from the same CI run (``signoff run signoff/frontend.
 | sampler spread (mV) | at most 0.5 | 0.119 / 0.094 | 0.102 / 0.086 | 0.208 / 0.241 | frontend_sample |
 | sampler offset (mV) | at least -4 | -1.24 / -1.68 | -0.82 / -1.01 | -1.93 / -2.75 | frontend_sample |
 | sampler spread at 1.62 V (mV) | at most 0.5 at ff_hot | | | 20.5 / 23.2, not met | frontend_sample |
-| pedestal spread (mV) | at most 0.5 | 0.370 / 0.326 | 0.340 / 0.295 | 0.280 / 0.193 | pedestal |
+| pedestal spread, TRACK, SAMPLE and HOLD switched together (mV) | at most 0.5 | 0.370 / 0.326 | 0.340 / 0.295 | 0.280 / 0.193, not the converter's figure | pedestal |
 | front-end SFDR at 0.969 MHz (dB) | at least 66 | 72.02 / 71.88 | 70.64 / 69.32 | 74.66 / 75.92 | sfdr |
 | TOP parasitic capacitance (fF) | reported | 40.5 / 74.5 | 40.7 / 74.8 | 38.9 / 73.0 | frontend_sample |
 
+The pedestal bench switches TRACK, SAMPLE and HOLD at the same instant through identical buffers. In the converter the controller drops SAMPLE and raises HOLD after TRACK, through its own gates. At ff_hot the aux T/H opens only one short slow stage after TRACK, so there the spread rises with the controller's delay from TRACK to SAMPLE, and 0.193 mV is the bench's figure, not the converter's. The stretch row of 0.2 mV (``pedestal_spread_stretch``) is missed at tt and ss_cold, and the bench's figure at ff_hot does not show it met there.
+
 TOP's parasitic capacitance is now weighed with the DAC's 10 fF of top-plate wiring estimate and the comparator's open join switches on TOP, so it reads about 11 fF more than the front end's own share (63.7 fF extracted at tt in the previous bench). The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
 
-The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -1.68 mV with the dummy and -4.11 mV with its drive held off, with spreads of 0.094 and 0.070 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped. Over 30 fixed seeds at tt (``make sampler-mismatch``, ``doc/sampler_mismatch.txt``) the offset is {SM_M} mV with a sigma of {SM_S} mV and the worst spread {SM_W} mV, so the comparator's 1.76 mV sets the converter's offset spread.
+The sampler offset with the dummy working and with its drive held off (``make sampler-offset``, frontend_sample at tt, extracted) is -1.68 mV with the dummy and -4.11 mV with its drive held off, with spreads of 0.094 and 0.070 mV (``doc/sampler_offset.txt``). The dummy takes back about half of the main switch's channel charge. It does not reduce the spread, because that charge is nearly independent of the signal once the switch is bootstrapped. Over 30 fixed seeds at tt (``make sampler-mismatch``, ``doc/sampler_mismatch.txt``) the offset is -2.03 mV with a sigma of 0.031 mV and the worst spread 0.129 mV, so the comparator's 1.76 mV sets the converter's offset spread.
 
 ### Crossings
 
@@ -139,7 +141,7 @@ Ports
 | VREFH, VREFL | in | 1.6 V, 0.2 V | references, decoupled at the pins (the benches drive them through 10 ohm with 100 pF) |
 | CLK | in | VDDD | 24 MHz (fast) or 6 MHz (low power), 50% duty |
 | EN | in | VDDD | low holds the controller in reset, opens both switches and turns the comparator bias off |
-| LP | in | VDDD | high selects low-power mode (comparator bias at a quarter), taken at the start of a frame |
+| LP | in | VDDD | high selects low-power mode (bias resistor four times longer, so the comparator's bias current falls to a little over a quarter), taken at the start of a frame |
 | DOUT[9:0] | out | VDDD | last result, straight binary, 0 at 0.2 V, 0 in reset |
 | VALID | out | VDDD | high for one CLK cycle after each completed conversion |
 | VDDA, VDDD, VSS | supply | 1.62 to 1.98 V | analog and logic supplies, separate pins at the same voltage |
