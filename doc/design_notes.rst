@@ -90,7 +90,7 @@ CI and records
 - **Bench order does not set CI's time.** The benches were listed longest first, but in the CI run of commit 3a0a1c1 signoff started the runs in the order of the rows they serve, the locked rows first, so the four sequence runs of the own rows began 26 minutes in. The whole run still took 3120 s, and 2927 s for commit a0351fd, against 3600 s. The comment in ``signoff/mahsar.toml`` now says so.
 - **``make model-fault`` stopped at the faulty run.** The planted DAC fault makes the model bench miss sndr_model (50.73 dB), so ``signoff sim`` exits non-zero, and the target took that as a failed run and wrote no record. The target now ignores the exit status and fails only when a figure is missing from either run's log. Its record step was run by hand once on the two finished runs.
 
-- **CI over its budget after the stress split.** The stress cases run on two decks per corner and a restart deck, eleven runs of 5 to 13 CPU minutes (111 CPU minutes), against four sequence runs of about 25. A first clean-clone run with the decks at a 0.2 ns step limit and the configurations one after the other was stopped after 55 minutes, with most of the stress runs unfinished. The decks now take the convert benches' step limit (tclk/20), which moved no stress or settling figure by more than 2 uV at tt (2.316 V and 0.1864 against 0.1849 mV), the offset bench carries MIM in place of the DAC's units, and the two configurations run side by side. The CI run of commit fe5ab0c still took 4095 s. Its path is the model bench at ss_cold (41 minutes), which starts only after the locked rows ahead of it (pedestal, SFDR and the 30 comparator samples, about 12 minutes), and on that host the convert runs took 25 to 29 minutes against 20 to 25 before. Not mended here.
+- **CI over its budget after the stress split.** The stress cases run on two decks per corner and a restart deck, eleven runs of 5 to 13 CPU minutes (111 CPU minutes), against four sequence runs of about 25. A first clean-clone run with the decks at a 0.2 ns step limit and the configurations one after the other was stopped after 55 minutes, with most of the stress runs unfinished. The decks now take the convert benches' step limit (tclk/20), which moved no stress or settling figure by more than 2 uV at tt (2.316 V and 0.1864 against 0.1849 mV), the offset bench carries MIM in place of the DAC's units, and the two configurations run side by side. The CI run of commit fe5ab0c still took 4095 s. Its path is the model bench at ss_cold (41 minutes), which starts only after the locked rows ahead of it (pedestal, SFDR and the 30 comparator samples, about 12 minutes), and on that host the convert runs took 25 to 29 minutes against 20 to 25 before. Not mended here. Two clean-clone runs of ``.ci/run`` of commit fc3e1ba on a slower host took about 88 minutes each and failed on time-outs alone: the model bench at all three corners both times, and convert_fast at ss_cold in the second. That host ran the convert decks in 36 to 41 minutes, and beyond 45 at ss_cold. The model bench starts its own convert_fast deck 13 to 15 minutes into its 45, so it needs a host that converts in under 30.
 
 Model
 -----
