@@ -63,11 +63,11 @@ The extracted figures come from the same CI run (``signoff run signoff/frontend.
 | sampler spread (mV) | at most 0.5 | 0.119 / 0.094 | 0.102 / 0.086 | 0.208 / 0.241 | frontend_sample |
 | sampler offset (mV) | at least -4 | -1.24 / -1.68 | -0.82 / -1.01 | -1.93 / -2.75 | frontend_sample |
 | sampler spread at 1.62 V (mV) | at most 0.5 at ff_hot | | | 20.5 / 23.2, not met | frontend_sample |
-| pedestal spread, TRACK, SAMPLE and HOLD switched together (mV) | at most 0.5 | 0.370 / 0.326 | 0.340 / 0.295 | 0.280 / 0.193, not the converter's figure | pedestal |
+| pedestal spread, TRACK, SAMPLE and HOLD switched together (mV) | at most 0.5 | 0.370 / 0.326 | 0.340 / 0.295 | 0.280 / 0.193 (see below) | pedestal |
 | front-end SFDR at 0.969 MHz (dB) | at least 66 | 72.02 / 71.88 | 70.64 / 69.32 | 74.66 / 75.92 | sfdr |
 | TOP parasitic capacitance (fF) | reported | 40.5 / 74.5 | 40.7 / 74.8 | 38.9 / 73.0 | frontend_sample |
 
-The pedestal bench switches TRACK, SAMPLE and HOLD at the same instant through identical buffers. In the converter the controller drops SAMPLE and raises HOLD after TRACK, through its own gates. At ff_hot the aux T/H opens only one short slow stage after TRACK, so there the spread rises with the controller's delay from TRACK to SAMPLE, and 0.193 mV is the bench's figure, not the converter's. The stretch row of 0.2 mV (``pedestal_spread_stretch``) is missed at tt and ss_cold, and the bench's figure at ff_hot does not show it met there.
+The pedestal bench drives TRACK, SAMPLE and HOLD through identical buffers, where in the converter the controller drops SAMPLE and raises HOLD after TRACK through its own gates. At ff_hot the aux T/H opens only one short slow stage after TRACK, so there the spread rises with the controller's delay from TRACK to SAMPLE, and 0.193 mV is the bench's figure, not the converter's. The stretch row of 0.2 mV (``pedestal_spread_stretch``) is missed at tt and ss_cold, and the bench's figure at ff_hot does not show it met there.
 
 TOP's parasitic capacitance is now weighed with the DAC's 10 fF of top-plate wiring estimate and the comparator's open join switches on TOP, so it reads about 11 fF more than the front end's own share (63.7 fF extracted at tt in the previous bench). The schematic carries no wiring, so its phase logic runs faster than drawn (see ``doc/design_notes.rst``).
 
