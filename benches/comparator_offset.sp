@@ -51,7 +51,9 @@ XFLOP 0 out 0 0 vdda vdda out_flop sky130_fd_sc_hd__dfxtp_1
 VPERIOD period 0 {tck}
 
 .save v(vdda) v(out) v(top) v(vtrip) v(period) v(xcomp.prep) v(xcomp.pren) v(xcomp.inp) v(xcomp.inn)
-.tran 0.1n {11.5*tck+1n} 0 0.5n
+* The step limit follows the clock: 0.52 ns in fast mode, 2.1 ns in low-power mode, where the frame is
+* four times longer. One sample at tt gave the same flip points with 0.5 ns in both modes, in 77% of the time.
+.tran 0.1n {11.5*tck+1n} 0 {tck/80}
 
 .control
 set num_threads=1

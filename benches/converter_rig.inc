@@ -1,3 +1,5 @@
+.include benches/logic_options.inc
+
 * SUPPLIES
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdd}

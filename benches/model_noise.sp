@@ -2,6 +2,12 @@ model_noise: comparator input-referred noise in its conversion state, and the tr
 .include cells/comparator.spice
 .include cells/tripref.spice
 
+* SOLVER
+* KLU breaks .noise, and the sign-off options select it for the transient benches, so this run goes
+* back to Sparse 1.3. It must be an .option line of its own after the header's: within one line,
+* ngspice keeps KLU.
+.option sparse
+
 * SUPPLY AND REFERENCES
 VDDA vdda 0 {vdd}
 VREFH refh_source 0 {vrefh}

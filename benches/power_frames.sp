@@ -4,6 +4,7 @@ power_frames: whole converter on transistors, four kept frames in fast mode then
 .include ${logic_cells}
 .include ${root}/build/logic/sar_logic.spice
 .include ${root}/cells/mahsar.spice
+.include ${root}/benches/logic_options.inc
 
 * SUPPLIES
 VDDA vdda 0 {vdd}

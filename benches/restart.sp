@@ -6,6 +6,7 @@ restart: device voltages when the clock stops after EN falls late in a conversio
 .include cells/tripref.spice
 .include build/logic/sar_logic.spice
 .include cells/mahsar.spice
+.include benches/logic_options.inc
 .param tclk = {1/fclk_fast}
 .param stop = 48 ; length of the stop in clock periods
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -204,35 +205,48 @@ class Bench:
         self.cells = {name.lower() for name in netlist_cells(self.netlist)}
         self.centre = 0.5 * (self.vrefh + self.vrefl)
 
-    def simulate(self, name, body, header=None, minutes=30):
-        """Runs one deck in the run folder; any ngspice error fails the bench."""
+    def start(self, name, body, header=None, minutes=30, folder=None):
+        """Writes one deck into a run folder and starts ngspice on it; finish() waits for it."""
+        folder = folder or self.folder
+        os.makedirs(folder, exist_ok=True)
         title = body[0]
         text = "\n".join(body[1:])
         kit = kit_cells(text, self.library)
         deck = [title, f".include {header or self.header}", f".include {self.netlist}"]
         if kit:
-            kit_path = os.path.join(self.folder, f"{name}_kit_cells.spice")
+            kit_path = os.path.join(folder, f"{name}_kit_cells.spice")
             with open(kit_path, "w") as handle:
                 handle.write("\n".join(kit) + "\n")
             deck.append(f".include {kit_path}")
-        path = os.path.join(self.folder, f"{name}.sp")
+        path = os.path.join(folder, f"{name}.sp")
         with open(path, "w") as handle:
             handle.write("\n".join(deck + body[1:]) + "\n")
-        log = os.path.join(self.folder, f"{name}.log")
+        log = os.path.join(folder, f"{name}.log")
         with open(log, "w") as handle:
-            try:
-                done = subprocess.run(["ngspice", "-b", path], cwd=self.folder, stdout=handle,
-                                      stderr=subprocess.STDOUT, timeout=minutes * 60)
-            except subprocess.TimeoutExpired as error:
-                raise BenchError(f"{name} ran over {minutes} minutes") from error
-        with open(log) as handle:
+            process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        return {"name": name, "title": title, "log": log, "process": process,
+                "deadline": time.monotonic() + minutes * 60, "minutes": minutes}
+
+    def finish(self, run):
+        """Waits for a started run; any ngspice error, or a run past its minutes, fails the bench."""
+        try:
+            returncode = run["process"].wait(timeout=max(0.0, run["deadline"] - time.monotonic()))
+        except subprocess.TimeoutExpired as error:
+            run["process"].kill()
+            run["process"].wait()
+            raise BenchError(f"{run['name']} ran over {run['minutes']} minutes") from error
+        with open(run["log"]) as handle:
             output = handle.read()
         # ngspice echoes the title in lower case, and a title may hold any word
         failures = [line for line in output.splitlines()
-                    if FAILURE.search(line) and title.lower() not in line.lower()]
-        if done.returncode != 0 or failures:
-            raise BenchError(f"{name} failed (exit {done.returncode}): {failures[:3]}, see {log}")
+                    if FAILURE.search(line) and run["title"].lower() not in line.lower()]
+        if returncode != 0 or failures:
+            raise BenchError(f"{run['name']} failed (exit {returncode}): {failures[:3]}, see {run['log']}")
         return output
+
+    def simulate(self, name, body, header=None, minutes=30):
+        """Runs one deck in the run folder and waits for it."""
+        return self.finish(self.start(name, body, header, minutes))
 
     def printed(self, output, name):
         found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
@@ -332,15 +346,20 @@ class Bench:
         return unit_mismatch(capacitances, groups)
 
     # CONVERTER ON TRANSISTORS
-    def converter(self):
+    # The converter run is the longest, and needs nothing from the block runs, so it starts first in
+    # a run folder of its own and goes on beside them.
+    def start_converter(self):
         logic = os.path.join(ROOT, "build/logic/sar_logic.spice")
         source = os.path.join(ROOT, "rtl/sar_logic.sv")
         if not os.path.isfile(logic) or os.path.getmtime(logic) < os.path.getmtime(source):
             raise BenchError("build/logic/sar_logic.spice is missing or older than rtl/sar_logic.sv: run make logic")
-        self.simulate("model_convert_fast", inline(os.path.join(ROOT, "benches/convert_fast.sp"), self.cells),
-                      minutes=40)
+        return self.start("model_convert_fast", inline(os.path.join(ROOT, "benches/convert_fast.sp"), self.cells),
+                          minutes=40, folder=os.path.join(self.folder, "convert"))
+
+    def converter(self, run):
+        self.finish(run)
         columns = ["time", "vddd", "valid", "track", "vsource"] + [f"dout{b}" for b in range(linearity.BITS)]
-        inputs, codes = linearity.codes_from_record(read_table(os.path.join(self.folder, "codes.txt"), columns))
+        inputs, codes = linearity.codes_from_record(read_table(os.path.join(self.folder, "convert", "codes.txt"), columns))
         if len(codes) != linearity.INPUTS:
             raise BenchError(f"the converter gave {len(codes)} codes, expected {linearity.INPUTS}")
         return inputs, codes
@@ -427,8 +446,10 @@ def run_model(params, levels, stem, seed):
 
 
 def main():
+    converter = None
     try:
         bench = Bench()
+        converter = bench.start_converter()
 
         # BLOCK RUNS
         units, groups = dac_units(bench.netlist)
@@ -464,7 +485,7 @@ def main():
         print(f"noise_v is an estimate from .noise of the preamp at {bench.corner}, fast mode")
 
         # TRANSISTORS AGAINST THE MODEL
-        inputs, transistor_codes = bench.converter()
+        inputs, transistor_codes = bench.converter(converter)
         model_codes = bench.model(parameters, inputs, "model_dc")
         for level, ours, theirs in zip(inputs, model_codes, transistor_codes):
             print(f"code at {level:.4f} V: model {ours}, transistors {theirs}")
@@ -479,6 +500,11 @@ def main():
     except (BenchError, RecordError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        # a bench that fails early leaves no ngspice behind
+        if converter and converter["process"].poll() is None:
+            converter["process"].kill()
+            converter["process"].wait()
     return 0
 
 
