@@ -1,5 +1,8 @@
 import math
 import os
+import subprocess
+import sys
+import time
 
 import numpy as np
 import pytest
@@ -225,3 +228,31 @@ def test_model_refuses_missing_and_unknown_parameters(tmp_path):
     garbled.write_text("".join(lines).replace("reach = 1", "reach = 1 V"))
     with pytest.raises(BenchError):
         run_model(str(garbled), [0.5], str(tmp_path / "garbled"), 1)
+
+
+# RUNS STARTED BESIDE OTHERS
+def started(tmp_path, script, seconds):
+    """A run as Bench.start returns it, with a Python child in place of ngspice."""
+    log = tmp_path / "run.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen([sys.executable, "-c", script], stdout=handle, stderr=subprocess.STDOUT)
+    return {"name": "run", "title": "deck title with an error in it", "log": str(log), "process": process,
+            "deadline": time.monotonic() + seconds, "minutes": seconds / 60}
+
+
+def test_finish_returns_the_log_of_a_clean_run(tmp_path):
+    run = started(tmp_path, "print('deck title with an error in it'); print('held = 0.9')", 30)
+    assert "held = 0.9" in Bench.__new__(Bench).finish(run)
+
+
+@pytest.mark.parametrize("script", ["print('Error: no such vector')", "import sys; sys.exit(3)"])
+def test_finish_fails_an_error_or_an_exit_code(tmp_path, script):
+    with pytest.raises(BenchError):
+        Bench.__new__(Bench).finish(started(tmp_path, script, 30))
+
+
+def test_finish_ends_a_run_past_its_minutes(tmp_path):
+    run = started(tmp_path, "import time; time.sleep(30)", 0.5)
+    with pytest.raises(BenchError, match="ran over"):
+        Bench.__new__(Bench).finish(run)
+    assert run["process"].poll() is not None
