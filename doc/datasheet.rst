@@ -232,7 +232,7 @@ Unless a row names another run, each figure comes from the CI run of commit fe5a
 
 The gain error is positive because the DAC moves TOP by 2 to 3% less than its ideal step (the pedestal bench fits 0.968 to 0.980, and gauges the reach of its largest half at 0.937 to 0.967 with the comparator joined), since TOP also carries the switches' and the comparator's capacitance. Each LSB of input then spans slightly more than one code. Offset and gain error are untrimmed and are given as measured, not bounded.
 
-The pedestal bench drives TRACK, SAMPLE and HOLD through identical buffers, where in the converter the controller drops SAMPLE and raises HOLD after TRACK through its own gates. At ff_hot the aux T/H opens only one short slow stage after TRACK, so there the spread rises with the controller's delay from TRACK to SAMPLE, and the minimum of 0.193 mV is the bench's figure, not the converter's. The stretch target of 0.2 mV is missed at tt and ss_cold, and the bench's figure at ff_hot does not show it met there.
+The pedestal bench drives TRACK, SAMPLE and HOLD through identical buffers, where in the converter the controller drops SAMPLE and raises HOLD after TRACK through its own gates. At ff_hot the aux T/H opens only one short slow stage after TRACK, so there the spread rises with the controller's delay from TRACK to SAMPLE, and the minimum of 0.193 mV is the bench's figure, not the converter's. The stretch target of 0.2 mV is missed at tt and ss_cold, and the bench's figure at ff_hot does not show it met there. Solved with KLU (clean-clone CI run of commit 8732889, extracted) the same deck gives 0.3255, 0.2949 and 0.226 mV at tt, ss_cold and ff_hot: at ff_hot a change of solver alone moved the inputs' residues by up to 27 uV, so the figure there carries about 0.03 mV of numerical spread.
 
 Input range
 -----------
