@@ -52,7 +52,7 @@ The comparator's offset is now taken against the nominal trip point, so the trip
 
 The device-stress rows are the project's own. They judge every 1.8 V device in the front end or with a terminal on TOP, a comparator input or a DAC plate, read from the netlist that was simulated. VDDA is 1.98 V at ff_hot and at the cold high-supply crossing, so a node between the rails has no margin. The DAC now returns to mid while TOP floats and parks there without the clock once EN has fallen, and TOP stays above ground in every run, at 0.016 V at its lowest (ss, -40 C, 1.98 V) against -0.17 V before. The figures are set by the comparator's preamp outputs, which a saturated preamp leaves at VDDA and the latch's reset then kicks above it (2.316 V at tt). The front end's own worst is 1.866 V at tt, 1.852 V at ss_cold, 2.063 V at ff_hot and 2.067 V at ss, -40 C, 1.98 V, from phase edges and node B's ground release. Eight attempts are recorded in ``doc/stress_attempts.rst``. The rows at ss_cold meet the limit with no margin.
 
-CI took 4058 s on 8 cores for commit 8732889 in a clean clone, over the 60-minute budget (see "CI time" below).
+CI took 4058 s and 3407 s on 8 cores in two clean-clone runs on one host (commits 8732889 and 03d66f1), against a budget of 60 minutes (see "CI time" below).
 
 ### Front end, schematic and extracted
 
@@ -130,7 +130,7 @@ The tools needed are ngspice, Yosys (with read_slang built in), Icarus Verilog, 
 CI time
 -------
 
-``.ci/run`` of commit 8732889 in a clean clone took 4058 s (68 minutes) on 8 cores, over the budget of 60 minutes, and passed. On the same host two clean-clone runs of commit fc3e1ba had taken about 88 minutes each and failed on time-outs alone (the model bench at every corner, once convert_fast at ss_cold), while CI runs on earlier hosts took 4095 s for commit fe5ab0c and 2927 s for commit a0351fd. ngspice now solves with KLU, the decks that carry the logic on transistors set bypass, and the model bench runs its converter beside its block runs, so no run took more than 31 minutes (see ``doc/design_notes.rst``). In the run of 8732889 the two configurations kept 8 to 12 simulations on the 8 cores from 2 to 53 minutes in, so the time is set by the work itself: SFDR took 21 to 27 minutes a corner, the convert and model runs 28 to 31, power 28, each sequence and sequence_high run 9 to 11 and each restart run 5. The last stress runs start 53 minutes in, because the sign-off command starts the runs of the locked rows first, and the planted faults take the last 5 minutes.
+``.ci/run`` of commit 8732889 in a clean clone took 4058 s (68 minutes) on 8 cores, over the budget of 60 minutes, and passed. A second clean-clone run on the same host, of commit 03d66f1, which changes only documents, took 3407 s (57 minutes) with the same figures: its convert and model runs took 22 to 26 minutes and its sequence_high runs 6, so the host's own speed moved the time by a sixth. On the same host two clean-clone runs of commit fc3e1ba had taken about 88 minutes each and failed on time-outs alone (the model bench at every corner, once convert_fast at ss_cold), while CI runs on earlier hosts took 4095 s for commit fe5ab0c and 2927 s for commit a0351fd. ngspice now solves with KLU, the decks that carry the logic on transistors set bypass, and the model bench runs its converter beside its block runs, so no run took more than 31 minutes (see ``doc/design_notes.rst``). In the run of 8732889 the two configurations kept 8 to 12 simulations on the 8 cores from 2 to 53 minutes in, so the time is set by the work itself: SFDR took 21 to 27 minutes a corner, the convert and model runs 28 to 31, power 28, each sequence and sequence_high run 9 to 11 and each restart run 5. The last stress runs start 53 minutes in, because the sign-off command starts the runs of the locked rows first, and the planted faults take the last 5 minutes.
 
 Ports
 -----
@@ -171,4 +171,4 @@ EN falling clears TRACK, SAMPLE, HOLD and JOIN at once and abandons the conversi
 Status
 ------
 
-Every part of the specification is built: the whole converter on transistors with its front end drawn and judged extracted, the real-number model and its bench, the controller's flow, its bench and reset test, the power rows, the four planted faults and the datasheet (``doc/datasheet.rst``). ``signoff/pending`` lists what is not met: the five device-stress rows (set by the comparator's preamp outputs, and at 1.98 V by the front end's phase edges too), the sampler spread at ff with 1.62 V and 105 C, and the crossing of ss, 1.62 V, -40 C with the passives low. CI took 4058 s (68 minutes) on 8 cores for commit 8732889 in a clean clone, over its budget of 60 minutes.
+Every part of the specification is built: the whole converter on transistors with its front end drawn and judged extracted, the real-number model and its bench, the controller's flow, its bench and reset test, the power rows, the four planted faults and the datasheet (``doc/datasheet.rst``). ``signoff/pending`` lists what is not met: the five device-stress rows (set by the comparator's preamp outputs, and at 1.98 V by the front end's phase edges too), the sampler spread at ff with 1.62 V and 105 C, and the crossing of ss, 1.62 V, -40 C with the passives low. CI took 4058 s (68 minutes) and 3407 s (57 minutes) on 8 cores in two clean-clone runs on one host (commits 8732889 and 03d66f1), against its budget of 60 minutes.
