@@ -91,7 +91,7 @@ CI and records
 - **``make model-fault`` stopped at the faulty run.** The planted DAC fault makes the model bench miss sndr_model (50.73 dB), so ``signoff sim`` exits non-zero, and the target took that as a failed run and wrote no record. The target now ignores the exit status and fails only when a figure is missing from either run's log. Its record step was run by hand once on the two finished runs.
 
 - **CI over its budget after the stress split.** The stress cases run on two decks per corner and a restart deck, eleven runs of 5 to 13 CPU minutes (111 CPU minutes), against four sequence runs of about 25. A first clean-clone run with the decks at a 0.2 ns step limit and the configurations one after the other was stopped after 55 minutes, with most of the stress runs unfinished. The decks now take the convert benches' step limit (tclk/20), which moved no stress or settling figure by more than 2 uV at tt (2.316 V and 0.1864 against 0.1849 mV), the offset bench carries MIM in place of the DAC's units, and the two configurations run side by side. The CI run of commit fe5ab0c still took 4095 s. Its path is the model bench at ss_cold (41 minutes), which starts only after the locked rows ahead of it (pedestal, SFDR and the 30 comparator samples, about 12 minutes), and on that host the convert runs took 25 to 29 minutes against 20 to 25 before. Not mended here. Two clean-clone runs of ``.ci/run`` of commit fc3e1ba on a slower host took about 88 minutes each and failed on time-outs alone: the model bench at all three corners both times, and convert_fast at ss_cold in the second. That host ran the convert decks in 36 to 41 minutes, and beyond 45 at ss_cold. The model bench starts its own convert_fast deck 13 to 15 minutes into its 45, so it needs a host that converts in under 30.
-- **Time-outs on a slower host.** On a host where a convert run took 37 minutes, CI needed about 710 CPU minutes on 8 cores, and the model bench, which ran its block runs (about 14 minutes at tt) and then its own convert_fast deck one after the other, ran past its 45 minutes at every corner. Four changes, measured one bench at a time at tt on that host: ngspice now solves with KLU in place of Sparse 1.3 (``spice.options``), which solves the same equations; the convert_fast deck cut to 42 cycles took 380 s against 645 s, SFDR 788 s against 1110 s (71.88 dB both), and the pedestal spread moved from 0.3256 to 0.3255 mV. KLU breaks .noise, so the model's noise deck selects Sparse again. The decks that carry the logic set bypass (``benches/logic_options.inc``): the whole convert_fast run at tt took 1042 s against 1371 s with the same codes and INL (0.4643 LSB), 30.214 against 30.203 uW of logic, and the sequence bench at ss_cold gave the same stress figures (1.980 and 2.488 V) with the switch residue at 0.372 mV against 0.378 mV in the clean-clone run of commit fc3e1ba. The model bench starts its converter run first, in a folder of its own, beside its block runs: 23.5 minutes at tt with KLU and without bypass, with sndr_model at 60.35 dB and model_agreement at 1 LSB. The comparator bench's step limit follows the clock (2.1 ns in low-power mode), which gave one sample's flip points unchanged in 77% of the time. The clean-clone CI run of commit 8732889 on that host passed in 4058 s, and a second one, of commit 03d66f1 (documents only), in 3407 s with the same figures, so the host's own speed moves the time by a sixth and the first was over the 60 minutes: the 8 cores carried 8 to 12 simulations from 2 to 53 minutes in. Its figures match the run of fc3e1ba but for the comparator's fast-mode sigma (1.761081 against 1.761192 mV) and the pedestal spread at ff_hot (0.226 against 0.1925 mV), where KLU alone moved the inputs' residues by up to 27 uV; at tt they moved by 0.1 uV. Two more cuts were tried on SFDR at tt and not kept: bypass took 705 s against 788 s but moved SFDR from 71.88 to 72.08 dB, and a step limit of tclk/20 in place of tclk/40 ran longer than either.
+- **Time-outs on a slower host.** On a host where a convert run took 37 minutes, CI needed about 710 CPU minutes on 8 cores, and the model bench, which ran its block runs (about 14 minutes at tt) and then its own convert_fast deck one after the other, ran past its 45 minutes at every corner. Four changes, measured one bench at a time at tt on that host with the front end extracted (the comparator bench on its schematic): ngspice now solves with KLU in place of Sparse 1.3 (``spice.options``), which solves the same equations; the convert_fast deck cut to 42 cycles took 380 s against 645 s, SFDR 788 s against 1110 s (71.88 dB both), and the pedestal spread moved from 0.3256 to 0.3255 mV. KLU breaks .noise, so the model's noise deck selects Sparse again. The decks that carry the logic set bypass (``benches/logic_options.inc``): the whole convert_fast run at tt took 1042 s against 1371 s with the same codes and INL (0.4643 LSB), 30.214 against 30.203 uW of logic, and the sequence bench at ss_cold gave the same stress figures (1.980 and 2.488 V) with the switch residue at 0.372 mV against 0.378 mV in the clean-clone run of commit fc3e1ba. The model bench starts its converter run first, in a folder of its own, beside its block runs: 23.5 minutes at tt with KLU and without bypass, with sndr_model at 60.35 dB and model_agreement at 1 LSB. The comparator bench's step limit follows the clock (2.1 ns in low-power mode), which gave one sample's flip points unchanged in 77% of the time. The clean-clone CI run of commit 8732889 on that host passed in 4058 s, and a second one, of commit 03d66f1 (documents only), in 3407 s with the same figures, so the host's own speed moves the time by a sixth and the first was over the 60 minutes: the 8 cores carried 8 to 12 simulations from 2 to 53 minutes in. Its figures match the run of fc3e1ba but for the comparator's fast-mode sigma (1.761081 against 1.761192 mV) and the pedestal spread at ff_hot (0.226 against 0.1925 mV), where KLU alone moved the inputs' residues by up to 27 uV; at tt they moved by 0.1 uV. Two more cuts were tried on SFDR at tt and not kept: bypass took 705 s against 788 s but moved SFDR from 71.88 to 72.08 dB, and a step limit of tclk/20 in place of tclk/40 ran longer than either.
 
 Model
 -----

@@ -224,8 +224,7 @@ class Bench:
         log = os.path.join(folder, f"{name}.log")
         with open(log, "w") as handle:
             process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        return {"name": name, "title": title, "log": log, "process": process,
-                "deadline": time.monotonic() + minutes * 60, "minutes": minutes}
+        return started_run(name, title, folder, log, process, minutes)
 
     def finish(self, run):
         """Waits for a started run; any ngspice error, or a run past its minutes, fails the bench."""
@@ -359,7 +358,7 @@ class Bench:
     def converter(self, run):
         self.finish(run)
         columns = ["time", "vddd", "valid", "track", "vsource"] + [f"dout{b}" for b in range(linearity.BITS)]
-        inputs, codes = linearity.codes_from_record(read_table(os.path.join(self.folder, "convert", "codes.txt"), columns))
+        inputs, codes = linearity.codes_from_record(read_table(os.path.join(run["folder"], "codes.txt"), columns))
         if len(codes) != linearity.INPUTS:
             raise BenchError(f"the converter gave {len(codes)} codes, expected {linearity.INPUTS}")
         return inputs, codes
@@ -371,6 +370,12 @@ class Bench:
             for key in PARAMETERS:
                 handle.write(f"{key} = {parameters[key]:.9g}\n")
         return run_model(params, levels, os.path.join(self.folder, name), MODEL_SEED)
+
+
+def started_run(name, title, folder, log, process, minutes):
+    """What Bench.finish needs of a started ngspice: its names, folder, log and deadline."""
+    return {"name": name, "title": title, "folder": folder, "log": log, "process": process,
+            "deadline": time.monotonic() + minutes * 60, "minutes": minutes}
 
 
 def dac_units(netlist):

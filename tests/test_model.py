@@ -2,7 +2,6 @@ import math
 import os
 import subprocess
 import sys
-import time
 
 import numpy as np
 import pytest
@@ -10,7 +9,7 @@ import pytest
 from meas import spectrum
 from meas.model import (
     BOLTZMANN, Bench, BenchError, code_difference, fit_polynomial, harmonic_terms, nominal_shift, read_harmonic_rows, run_model,
-    sndr, sine_levels, unit_mismatch,
+    sine_levels, sndr, started_run, unit_mismatch,
 )
 from meas.pedestal import ideal_shift
 from meas.record import RecordError
@@ -236,8 +235,7 @@ def started(tmp_path, script, seconds):
     log = tmp_path / "run.log"
     with open(log, "w") as handle:
         process = subprocess.Popen([sys.executable, "-c", script], stdout=handle, stderr=subprocess.STDOUT)
-    return {"name": "run", "title": "deck title with an error in it", "log": str(log), "process": process,
-            "deadline": time.monotonic() + seconds, "minutes": seconds / 60}
+    return started_run("run", "deck title with an error in it", str(tmp_path), str(log), process, seconds / 60)
 
 
 def test_finish_returns_the_log_of_a_clean_run(tmp_path):
